@@ -1,0 +1,40 @@
+PYTHON ?= python3
+BENCHES = function trim drift thd noise offset stability supply startup inputs
+
+.PHONY: setup results test unit signoff nodeset pwell ota
+
+setup:
+	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
+	@"$${PYTHON_EXE:-/opt/eda/bin/python3}" -c "import gdstk" 2>/dev/null || "$${PYTHON_EXE:-/opt/eda/bin/python3}" -m pip install --quiet gdstk
+	@mkdir -p build
+
+# every bench at tt, then one results table
+results: setup
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/lpf.toml $$bench --corner tt > build/results.$$bench.log 2>&1; \
+		echo "$$bench: `tail -n 1 build/results.$$bench.log`"; \
+	done
+	$(PYTHON) benches/results.py $(BENCHES)
+
+unit: setup
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff: setup
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run signoff/lpf.toml
+
+test: unit signoff
+
+nodeset: setup
+	$(PYTHON) benches/nodeset.py
+
+pwell: setup
+	layout/pwell_check.sh
+
+# the ota alone with model loads, loop and dc benches at the five corners
+ota: setup
+	benches/blocks/ota_loop.sh build/ota
+	DECK=ota_dc.sp benches/blocks/ota_loop.sh build/ota

@@ -1,0 +1,120 @@
+Design
+======
+
+pearl-trim is a fully differential MOSFET-C Tow-Thomas biquad on sg13_hv devices. The first integrator (OTA1, C1 = 170 pF) is lossy through the RQ cells and the second (OTA2, C2 = 340 pF) is lossless. All four resistors R1, RQ, R2 and R3 are the same linear resistor cell, so Q = sqrt(C1/C2) = 0.707 and the DC gain is R3/R1 = 0 dB. A cell is a diode-connected device and a triode device of equal size between a signal node and a summing node, both with their bodies on their sources in an isolated p-well. Its conductance is g = K((U0 - VT)/n + Ub - VT - n U0), with U0 the cell's resting drop and Ub = VG - VS the triode gate's level above the summing node.
+
+The tuning block sets VG from a replica stack of cell devices fed by the 5-bit DAC, so one code picked at test sets R and the corner. The summing level VSREF comes from a flipped voltage follower on a 5/14 tap of VDD. A replica cell from a regulated copy of VCM to VSREF gives the current of one cell, which is mirrored into the summing-node sinks and into the OTAs' output loads.
+
+Every figure below is a schematic simulation (``signoff sim signoff/lpf.toml BENCH --corner C``, run on this netlist) or a table from ``tables/gmid.py``. Nothing here comes from an extracted layout, because the core is not drawn yet.
+
+Device tables
+-------------
+
+``tables/gmid.py`` sweeps one sg13_hv device of W = 1 um in ngspice at VDS = 1.2 V at each locked corner and its temperature, and writes ``tables/gmid_CORNER.csv`` (gm/ID, VGS, ID/W, VT and n against L). The cell devices use L = 10 um. At gm/ID = 10:
+
+======  =====  ==================  =====  ====================  =====  =======
+corner  temp   NMOS VT, body on S  n      NMOS VT, body on VSS  n      PMOS VT
+======  =====  ==================  =====  ====================  =====  =======
+tt      27 C   0.563 V             1.319  0.675 V               1.268  0.686 V
+ss      -40 C  0.656 V             1.309  0.768 V               1.264  0.797 V
+ff      85 C   0.467 V             1.331  0.580 V               1.271  0.575 V
+sf      -40 C  0.633 V             1.305  0.744 V               1.260  0.720 V
+fs      85 C   0.490 V             1.335  0.604 V               1.275  0.649 V
+======  =====  ==================  =====  ====================  =====  =======
+
+The body-on-VSS column rests the source at 0.4 V, the summing level. The hand estimates of VT in the architecture (Anti-alias filter macro: architecture, section Operating levels) were 0.69 V at tt and 0.82 V at ss and -40 C. The tables give 0.56 V and 0.66 V, so every level in this design was set from the tables instead. The slope factor is 1.31 to 1.34 with the body on the source, a little above the architecture's 1.28.
+
+Isolated p-well
+---------------
+
+``layout/pwell_nmos.py`` draws one sg13_hv_nmos (2/10) in a p-well on nBuLay with an n-well ring at VDD, and ``layout/pwell_check.sh`` (``make pwell``) runs KLayout DRC, Magic extraction and netgen. The last run gave no DRC error in the main and the extra rule decks, an extracted device ``sg13_hv_nmos w=2u l=10u`` whose body is the well net, and "Circuits match uniquely" against ``layout/pwell_nmos.spice``. The cells, the replica stack and the replica cells therefore have their bodies on their own sources, as the architecture intends, and the body-on-VSS cost (0.11 V more VT on the upper stack device and the drift of R7) does not arise.
+
+Operating levels
+----------------
+
+The levels are read by ``benches/levels.inc`` at the code that the production trim picks at 27 C and 3.3 V. The design point is ss, -40 C, 3.0 V with passives wcs, printed by the drift bench at the ss corner.
+
+==============================  ===========================  ===============================
+node                            tt, 27 C, 3.3 V, code 13     ss, -40 C, 3.0 V, wcs, code 28
+==============================  ===========================  ===============================
+VG (all triode gates)           2.569 V                      2.675 V
+VSREF                           0.345 V                      0.191 V
+summing node S1P                0.386 V                      0.349 V
+VCM                             1.319 V                      1.294 V
+cell drop U0 (VCM - S1P)        0.933 V                      0.945 V
+Ub (VG - S1P)                   2.183 V                      2.326 V
+VDD - 0.1 V - VG                0.631 V                      0.225 V
+==============================  ===========================  ===============================
+
+Runs: ``function --corner tt`` and ``drift --corner ss`` (temp -40, vdd 3.0).
+
+With these levels the cell's lower region edge (U0 - 0.2 V against VT) leaves 0.17 V at tt and 0.09 V at the design point. The upper edge ((Ub - VT)/n against U0 + 0.2 V) leaves 0.10 V at tt and 0.13 V at the design point.
+
+At the design point the summing node sits 0.16 V above VSREF. The follower's VSREF falls to 0.19 V there, below the 0.35 V that the degenerated sinks need, so the sinks settle the summing node where they can carry the cells' current. The architecture's rule of summing nodes within 5 mV of VSREF is therefore not kept: they are 41 mV apart at tt and 158 mV apart at the design point. The trim absorbs the shift, and the drift bench at ss stays within 1.79 to 2.18 kHz.
+
+VG against VDD - 0.1 V
+~~~~~~~~~~~~~~~~~~~~~~
+
+VG stays below VDD - 0.1 V in every run so far. The least room is 0.131 V at ss, 85 C, 3.0 V with code 28 (drift bench at ss). The room at the design point itself is 0.225 V.
+
+Budgets
+-------
+
+Supply current at tt
+~~~~~~~~~~~~~~~~~~~~
+
+The supply bench gives 58.2 uA at tt (limit 60 uA), and each input pin takes 5.03 uA from the driver, which is one cell's DC current I_cell. The split below follows from the mirror ratios in the netlist with that I_cell. Its total is 57.3 uA, and the remainder is in devices not counted here.
+
+=========================================================  =========
+item                                                       current
+=========================================================  =========
+OTA1 output stages, two cells each side plus 1.6 uA floor  23.2 uA
+OTA2 output stages, one cell each side plus 1.6 uA floor   13.2 uA
+OTA output load diodes (1:8)                               2.3 uA
+OTA first stages and CMFB (tail 3 uA, CMFB 0.25 uA, bias)  8.5 uA
+tuning: DAC at code 13                                     1.6 uA
+tuning: replica cell, sink master and load pull            5.6 uA
+tuning: follower, error amplifier, VDD divider             1.9 uA
+bias: PMOS reference line                                  1.0 uA
+**sum**                                                    **57.3 uA**
+measured (``supply --corner tt``)                          58.2 uA
+=========================================================  =========
+
+The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan.
+
+Noise at ff, 85 C, cap bcs, code held
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench at the ff corner (85 C, 3.6 V, passives bcs, code 3 trimmed at 27 C and 3.3 V) gives 48.4 uVrms input-referred from 10 Hz to 2 kHz against the limit of 40 uVrms. ``benches/noise_split.py`` splits it by block from the same run:
+
+==========================  ===============  ==============
+source                      share of power   uVrms
+==========================  ===============  ==============
+sink devices (20/10)        40.8 %           30.9
+sink degeneration           23.2 %           23.3
+signal cells                22.7 %           23.0
+OTA1 input pair             9.3 %            14.7
+OTA1 other devices          2.5 %            7.7
+OTA2 input pair             1.2 %            5.4
+OTA2 other devices          0.3 %            2.8
+==========================  ===============  ==============
+
+About 46 percent of the sink devices' own noise is flicker noise and the rest thermal. At tt the same bench gives 45.1 uVrms. The budget does not close by 8.4 uVrms (21 percent), which is 32 percent of the noise power. Halving the sinks' noise would need about twice their degeneration drop, which the slow, cold corner cannot give, since the summing node there already sits 0.16 V above VSREF and the cells' lower region edge has only 0.09 V left. The present sizes are kept as the balance between the noise row and the THD row at -40 C, and the noise row stands open.
+
+Output offset
+~~~~~~~~~~~~~
+
+The sensitivity bench (``sensitivity --corner tt``) inserts test sources into a copy of the filter and gives the true gains to the differential output: 10.6 from OTA1's input offset (about 10 in the architecture), 3.5 from OTA2's (about 5 in the architecture), and 0.328 mV per nA of error current at either summing node. The device sigmas come from the kit's mismatch model (sigma VT = 7 mV um / sqrt(WL) for sg13_hv_nmos and 4.5 mV um / sqrt(WL) for sg13_hv_pmos, and 0.5 percent um / sqrt(WL) of mobility for the NMOS).
+
+===============================================================  ==========
+source                                                           sigma
+===============================================================  ==========
+OTA1, 0.23 mV at its input                                       2.4 mV
+OTA2, 0.23 mV at its input                                       0.8 mV
+cells, 16 devices of 380 um2, VT and mobility                    1.7 mV
+sinks, 16 units of 20/10 with about 100 kOhm of degeneration           5.7 mV
+**sum of squares**                                               **6.5 mV**
+measured, 30 samples (``offset --corner tt``)                    6.6 mV
+===============================================================  ==========
+
+A cell device's VT error moves its current by K U0 (triode device) or K (U0 - VT)/n (diode device), 1.8 g in all for one cell side at tt, which puts a cell side at 1.5 sigma VT at the output. A sink unit carries about 2.5 uA with 0.27 V across its degeneration at tt (from the operating point in ``benches/nodeset.inc``). Its current moves by its device's VT error over about 100 kOhm of degeneration and 14 kOhm of 1/gm, 4.3 nA for 0.5 mV, so the sinks are the largest share, against 4 mV in the architecture. The row is met at tt with 1.4 mV to spare. It is not yet run at the other corners, where the sinks' smaller degeneration drop at ss and -40 C raises their share.

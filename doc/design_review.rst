@@ -1,0 +1,115 @@
+Design review
+=============
+
+The architecture was reviewed before design by working concrete cases through it, and a second reading of the architecture and the specification found six more cases (C1 to C6). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its present result. Results are schematic runs of ``signoff sim signoff/lpf.toml BENCH --corner C`` on the present netlist unless a row says otherwise. Open rows stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - R1
+     - A resistive split from both summing nodes to one sink is AC ground for differential signals, so OTA1's noise and offset reach the input with a gain near 30.
+     - high
+     - One degenerated NMOS sink per summing node, 16 units in all, mirrored from a master fed with the replica current.
+     - ``sensitivity`` at tt: OTA1 offset gain 10.6. ``noise`` at tt 45.1 uVrms (open), ``offset`` at tt 6.6 mV sigma (met).
+   * - R2
+     - The cell levels ignored n and the body effect, so the triode device saturates at the resting drop and THD is near -29 dB.
+     - high
+     - Levels from the gm/ID tables with n, U0 between the region edges, cells in isolated p-wells with the body on the source.
+     - ``thd`` at tt: -42.9 dB at -40 C (open), -54.0 dB at 85 C. Level table in ``doc/design.rst``.
+   * - R3
+     - At ss, -40 C and 3.0 V, VG needs more than 3.0 V.
+     - high
+     - Isolated p-wells, VSREF from a follower that falls where VT rises, levels set at that corner.
+     - ``drift`` at ss: VG 2.675 V at -40 C and 3.0 V, 0.225 V below VDD - 0.1 V. The crossings run is not done yet.
+   * - R4
+     - The noise budget was mis-added and fails at the hot corner.
+     - high
+     - Budget at ff, 85 C, cap bcs with the code held; C2 = 2 C1 with equal cells; R = 330 kOhm.
+     - ``noise`` at ff: 48.4 uVrms against 40 (open). The sinks are 64 percent of the noise power.
+   * - R5
+     - A cell conducts about 3.3 g from its summing node, so OTA1's noise and offset gain is about 10.
+     - medium
+     - OTA1 input pair of 960 um2 per device (640/1.5) in weak inversion.
+     - ``sensitivity`` at tt: gain 10.6 for OTA1, 3.5 for OTA2. ``noise`` at ff: OTA1 pair 9.3 percent of the noise power.
+   * - R6
+     - One 0.37/10 cell device gives 27 mV of output offset.
+     - high
+     - 380 um2 per cell device, ten 3.8/10 fingers in series with one gate.
+     - ``offset`` at tt: 6.6 mV sigma over 30 samples (met), cells 1.7 mV of it.
+   * - R7
+     - With the body on VSS the upper stack device's VT is 0.19 V higher, and the corner rises more than 30 percent at -40 C.
+     - high
+     - Isolated p-wells make both stack devices equal.
+     - ``make pwell``: the isolated p-well device extracts with its well as body and matches. ``drift`` at ss: 2.180 kHz at -40 C and 3.6 V (met).
+   * - R8
+     - OTA output loads sized at tt cannot source the cells' current at ss, -40 C, cap wcs.
+     - high
+     - Second-stage loads mirrored from the replica cell (1:8) plus a 1.6 uA floor.
+     - ``function`` and ``thd`` at ss run in CI. ``supply`` at tt: 58.2 uA (met).
+   * - R9
+     - The worst linearity point (ff, cap bcs, -40 C) ran in no bench.
+     - medium
+     - THD rows at -40 C and 85 C at every corner; ff with cap bcs at -40 C in the crossings.
+     - ``thd`` rows run at both temperatures at every corner in CI. The crossings run is not done yet.
+   * - R10
+     - A stack sized like one cell device needs 1.5 ms to charge the triode gates.
+     - medium
+     - Two cell devices in parallel on top of the stack, with the DAC's offset current of 1.15 uA.
+     - ``startup`` at tt: 0.20 ms (met).
+   * - R11
+     - The whole sign-off run sits at the 30-minute aim.
+     - medium
+     - Runs of about a minute a corner; codes set by altering the TRIM sources; a bisection trim search.
+     - Benches take 35 to 90 s at tt. The trim bench takes 424 s at tt, because every AC analysis after the first falls back to gmin stepping (open, see ``doc/failures.rst``). CI time is in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - C1
+     - A VSREF made from IREF and an absolute resistor moves by 0.12 V with the resistor's spread, which pushes VG above VDD at the cold, slow corner.
+     - high
+     - VA is a 5/14 tap of VDD made of rhigh segments of one size, so only their ratio counts.
+     - Row ``vg_room`` (project's own): VG at most VDD - 0.1 V at every corner, temperature and supply of the drift bench. ``drift`` at ss: least room 0.131 V at 85 C and 3.0 V.
+   * - C2
+     - The worst noise corner, ss at 85 C and 3.0 V with cap bcs, is neither budgeted nor simulated.
+     - high
+     - None yet. That crossing needs a corner of its own in the configuration.
+     - Not run (open, listed as ``noise_ss_hot_bcs``).
+   * - C3
+     - Offset runs only at tt, while the sinks match worst at ss and -40 C.
+     - medium
+     - None yet. The 30 samples took 268 s at tt, so four more corners would add about 18 minutes to every CI run.
+     - ``offset`` at tt only (open, listed as ``offset_every_corner``).
+   * - C4
+     - Breaking the loop at the OTA outputs leaves the CMFB loop closed inside the OTA.
+     - high
+     - The common-mode probe sits between the sense tap (CMS) and the CMFB amplifier's input (CMI), which keeps its gate load. The output break serves the differential loop only.
+     - ``stability`` at tt: pm_cm_int1 60.2 deg, pm_cm_int2 66.2 deg (met).
+   * - C5
+     - The trim row tries each process corner with one capacitor end only.
+     - medium
+     - The trim bench trims and measures with cap_cmim at both ends at each corner, reports the corner furthest from 2.00 kHz and the largest step between codes.
+     - ``trim`` at tt: 2.0041 kHz with bcs (code 7), 2.0028 kHz with wcs (code 21), largest step 0.32 dB (met).
+   * - C6
+     - The port table gives the input pin current in the wrong direction and only at typical.
+     - medium
+     - The datasheet states that the current flows into INP and INN, its largest value over corners, codes and signal, and the largest source resistance.
+     - Row ``input_current`` (project's own), from the inputs bench at code 31 over temperature and supply at every corner. ``inputs`` at ff: 8.15 uA.

@@ -1,0 +1,93 @@
+#!/usr/bin/env bash
+set -uo pipefail
+
+cell=pwell_nmos
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(dirname "$here")
+work=$root/build/layout
+
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
+kit=$PDK_ROOT/ihp-sg13g2/libs.tech
+drc_script=$kit/klayout/tech/drc/run_drc.py
+magicrc=$kit/magic/ihp-sg13g2.magicrc
+netgen_setup=$kit/netgen/ihp-sg13g2_setup.tcl
+reference=$here/$cell.spice
+
+fail() {
+    echo "FAIL: $*" >&2
+    exit 1
+}
+
+# tools and kit files
+for tool in "$PYTHON_EXE" klayout magic netgen timeout; do
+    command -v "$tool" >/dev/null || fail "$tool not found"
+done
+for file in "$here/$cell.py" "$reference" "$drc_script" "$magicrc" "$netgen_setup"; do
+    [[ -f $file ]] || fail "missing $file"
+done
+"$PYTHON_EXE" -c "import gdstk" 2>/dev/null || fail "gdstk is not installed for $PYTHON_EXE"
+
+mkdir -p "$work" && cd "$work" || fail "cannot enter $work"
+rm -rf drc_main drc_full "$cell.gds" "$cell.ext" "$cell.ext.spice" lvs.out ./*.log
+
+# layout
+"$PYTHON_EXE" "$here/$cell.py" "$work/$cell.gds" >layout.log 2>&1 || fail "layout script, see $work/layout.log"
+[[ -s $cell.gds ]] || fail "no $cell.gds written"
+
+# drc, one thread, no density for a lone cell
+count_items() {
+    "$PYTHON_EXE" - "$1" <<'EOF'
+import sys
+import xml.etree.ElementTree as tree
+print(sum(1 for _ in tree.parse(sys.argv[1]).getroot().iter("item")))
+EOF
+}
+
+run_drc() {
+    local run_dir=$1
+    shift
+    timeout 900 "$PYTHON_EXE" "$drc_script" --path="$work/$cell.gds" --topcell=$cell \
+        --run_dir="$work/$run_dir" --mp=1 --density_thr=1 --no_density "$@" >"$run_dir.log" 2>&1
+    local report
+    report=$(ls "$run_dir"/*.lyrdb 2>/dev/null | head -n 1)
+    [[ -n $report ]] || fail "klayout drc wrote no report, see $work/$run_dir.log"
+    count_items "$report" || fail "cannot read $report"
+}
+
+main_errors=$(run_drc drc_main --disable_extra_rules) || exit 1
+full_errors=$(run_drc drc_full) || exit 1
+echo "drc errors: $main_errors (main rule set), $full_errors (with extra rules)"
+
+# extraction, capacitance only
+cat >extract.tcl <<EOF
+gds readonly true
+gds read $cell.gds
+load $cell
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o $cell.ext.spice
+quit -noprompt
+EOF
+timeout 600 magic -dnull -noconsole -rcfile "$magicrc" extract.tcl >magic.log 2>&1 </dev/null \
+    || fail "magic, see $work/magic.log"
+[[ -s $cell.ext.spice ]] || fail "magic wrote no netlist, see $work/magic.log"
+echo "extracted devices:"
+grep -E '^[XxMm]' "$cell.ext.spice" || fail "no device in $cell.ext.spice"
+
+# lvs
+timeout 600 netgen -batch lvs "$cell.ext.spice $cell" "$reference $cell" "$netgen_setup" lvs.out \
+    >netgen.log 2>&1 </dev/null || fail "netgen, see $work/netgen.log"
+[[ -s lvs.out ]] || fail "netgen wrote no report"
+verdict=$(grep -m 1 'Final result' lvs.out)
+echo "lvs: ${verdict:-no verdict}"
+
+# netgen still says "match uniquely" when only the sizes differ
+status=0
+if [[ $verdict != *"Circuits match uniquely"* ]] || grep -q 'Property errors were found' lvs.out; then
+    grep -q 'Property errors were found' lvs.out && echo "lvs: property errors, see $work/lvs.out"
+    status=1
+fi
+[[ $main_errors == 0 ]] || status=1
+exit $status

@@ -1,0 +1,116 @@
+* tuning generator: trim dac, summing-level follower, replica-cell regulation and mirrors
+
+* dac unit: three 1/10 pmos in series, about 1/30 of the 1 uA reference
+.subckt dacunit d pb vdd
+xm1 n1 pb vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm2 n2 pb n1 vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm3 d pb n2 vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends dacunit
+
+* trim bit: inverter and pmos switch that passes the bit's units to vg
+.subckt dacswitch t d vg vdd vss
+xmp tb t vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn tb t vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xms vg tb d vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends dacswitch
+
+.subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB VG VCM VSREF RT NSG IL1 IL2 VDD VSS
+
+* dac offset current, 1.15 times the reference
+xmi0 VG PB VDD VDD sg13_hv_pmos w=11.5u l=10u ng=2 ad=1.96p as=3.91p pd=12.43u ps=24.86u
+
+* bit 0
+xu0a d0 PB VDD dacunit
+xs0 TRIM0 d0 VG VDD VSS dacswitch
+
+* bit 1
+xu1a d1 PB VDD dacunit
+xu1b d1 PB VDD dacunit
+xs1 TRIM1 d1 VG VDD VSS dacswitch
+
+* bit 2
+xu2a d2 PB VDD dacunit
+xu2b d2 PB VDD dacunit
+xu2c d2 PB VDD dacunit
+xu2d d2 PB VDD dacunit
+xs2 TRIM2 d2 VG VDD VSS dacswitch
+
+* bit 3
+xu3a d3 PB VDD dacunit
+xu3b d3 PB VDD dacunit
+xu3c d3 PB VDD dacunit
+xu3d d3 PB VDD dacunit
+xu3e d3 PB VDD dacunit
+xu3f d3 PB VDD dacunit
+xu3g d3 PB VDD dacunit
+xu3h d3 PB VDD dacunit
+xs3 TRIM3 d3 VG VDD VSS dacswitch
+
+* bit 4
+xu4a d4 PB VDD dacunit
+xu4b d4 PB VDD dacunit
+xu4c d4 PB VDD dacunit
+xu4d d4 PB VDD dacunit
+xu4e d4 PB VDD dacunit
+xu4f d4 PB VDD dacunit
+xu4g d4 PB VDD dacunit
+xu4h d4 PB VDD dacunit
+xu4i d4 PB VDD dacunit
+xu4j d4 PB VDD dacunit
+xu4k d4 PB VDD dacunit
+xu4l d4 PB VDD dacunit
+xu4m d4 PB VDD dacunit
+xu4n d4 PB VDD dacunit
+xu4o d4 PB VDD dacunit
+xu4p d4 PB VDD dacunit
+xs4 TRIM4 d4 VG VDD VSS dacswitch
+
+* summing level: rhigh divider at 5/14 of vdd
+xra1 VDD ra1 VSS rhigh w=0.5u l=100u
+xra2 ra1 ra2 VSS rhigh w=0.5u l=100u
+xra3 ra2 ra3 VSS rhigh w=0.5u l=100u
+xra4 ra3 ra4 VSS rhigh w=0.5u l=100u
+xra5 ra4 ra5 VSS rhigh w=0.5u l=100u
+xra6 ra5 ra6 VSS rhigh w=0.5u l=100u
+xra7 ra6 ra7 VSS rhigh w=0.5u l=100u
+xra8 ra7 ra8 VSS rhigh w=0.5u l=100u
+xra9 ra8 va VSS rhigh w=0.5u l=100u
+xrb1 va rb1 VSS rhigh w=0.5u l=100u
+xrb2 rb1 rb2 VSS rhigh w=0.5u l=100u
+xrb3 rb2 rb3 VSS rhigh w=0.5u l=100u
+xrb4 rb3 rb4 VSS rhigh w=0.5u l=100u
+xrb5 rb4 VSS VSS rhigh w=0.5u l=100u
+xca va VSS cap_cmim w=20u l=20u
+
+* flipped voltage follower: mf holds its current, ms sinks the stack and replica currents
+xmf fx va VSREF VSS sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmb fx PB VDD VDD sg13_hv_pmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xms VSREF fx VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xcs VSREF VSS cap_cmim w=40u l=40u
+xcf fx VSS cap_cmim w=10u l=10u
+
+* replica regulation: error amplifier holds rt at vcm through mr
+xma1 ad RT at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xma2 VPR VCM at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xml1 ad ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xml2 VPR ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmat at NB VSS VSS sg13_hv_nmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xcr VPR VDD cap_cmim w=30u l=30u
+
+* mr feeds the replica cell; its copies carry one replica current each
+xmr RT VPR VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmk NSG VPR VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xmq nd VPR VDD VDD sg13_hv_pmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+
+* ota load pulls, a quarter of the replica current per unit
+* through the ota's 1:8 mirror one unit gives each output one cell's current
+xmnd nd nd VSS VSS sg13_hv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xml1a IL1 nd VSS VSS sg13_hv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xml1b IL1 nd VSS VSS sg13_hv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+xml2a IL2 nd VSS VSS sg13_hv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+
+* second-stage floors, 0.2 uA each from the reference
+xmf1 IL1 NB VSS VSS sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmf2 IL2 NB VSS VSS sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+.ends tune
