@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by working concrete cases through it, and a second reading of the architecture and the specification found six more cases (C1 to C6). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its present result. Results are schematic runs of ``signoff sim signoff/lpf.toml BENCH --corner C`` on the present netlist unless a row says otherwise. Open rows stand in ``signoff/pending``.
+The architecture was reviewed before design by working concrete cases through it, and a second reading of the architecture and the specification found six more cases (C1 to C6). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its present result. Results are schematic runs of ``signoff sim signoff/lpf.toml BENCH --corner C`` on the present netlist, or of the whole ``signoff run signoff/lpf.toml`` (the sign-off run) where a row says so. Open rows stand in ``signoff/pending``.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - The noise budget was mis-added and fails at the hot corner.
      - high
      - Budget at ff, 85 C, cap bcs with the code held; C2 = 2 C1 with equal cells; R = 330 kOhm.
-     - ``noise`` at ff: 48.4 uVrms against 40 (open). The sinks are 64 percent of the noise power.
+     - ``noise`` at ff: 48.4 uVrms against 40, and 43.4 to 56.7 uVrms (sf) over the five corners in the sign-off run (open). The sinks are 64 percent of the noise power at ff.
    * - R5
      - A cell conducts about 3.3 g from its summing node, so OTA1's noise and offset gain is about 10.
      - medium
@@ -54,12 +54,12 @@ First review
      - OTA output loads sized at tt cannot source the cells' current at ss, -40 C, cap wcs.
      - high
      - Second-stage loads mirrored from the replica cell (1:8) plus a 1.6 uA floor.
-     - ``function`` and ``thd`` at ss run in CI. ``supply`` at tt: 58.2 uA (met).
+     - ``function`` over the five corners in the sign-off run: -3.97 to -2.92 dB (met). ``supply`` at tt: 58.2 uA (met).
    * - R9
      - The worst linearity point (ff, cap bcs, -40 C) ran in no bench.
      - medium
      - THD rows at -40 C and 85 C at every corner; ff with cap bcs at -40 C in the crossings.
-     - ``thd`` rows run at both temperatures at every corner in CI. The crossings run is not done yet.
+     - ``thd`` runs at both temperatures at every corner in the sign-off run: -39.9 dB at ff and -40 C is the worst, and every corner misses at -40 C (open). The crossings run is not done yet.
    * - R10
      - A stack sized like one cell device needs 1.5 ms to charge the triode gates.
      - medium
@@ -87,7 +87,7 @@ Second review
      - A VSREF made from IREF and an absolute resistor moves by 0.12 V with the resistor's spread, which pushes VG above VDD at the cold, slow corner.
      - high
      - VA is a 5/14 tap of VDD made of rhigh segments of one size, so only their ratio counts.
-     - Row ``vg_room`` (project's own): VG at most VDD - 0.1 V at every corner, temperature and supply of the drift bench. ``drift`` at ss: least room 0.131 V at 85 C and 3.0 V.
+     - Row ``vg_room`` (project's own): VG at most VDD - 0.1 V at every corner, temperature and supply of the drift bench. Least room 0.131 V at ss, 85 C and 3.0 V in the sign-off run (met).
    * - C2
      - The worst noise corner, ss at 85 C and 3.0 V with cap bcs, is neither budgeted nor simulated.
      - high
@@ -102,14 +102,14 @@ Second review
      - Breaking the loop at the OTA outputs leaves the CMFB loop closed inside the OTA.
      - high
      - The common-mode probe sits between the sense tap (CMS) and the CMFB amplifier's input (CMI), which keeps its gate load. The output break serves the differential loop only.
-     - ``stability`` at tt: pm_cm_int1 60.2 deg, pm_cm_int2 66.2 deg (met).
+     - ``stability`` at tt: pm_cm_int1 60.2 deg, pm_cm_int2 66.2 deg. Over the five corners in the sign-off run: pm_cm_int1 at least 56.3 deg (sf), pm_cm_int2 at least 60.7 deg (sf), both met with little room.
    * - C5
      - The trim row tries each process corner with one capacitor end only.
      - medium
      - The trim bench trims and measures with cap_cmim at both ends at each corner, reports the corner furthest from 2.00 kHz and the largest step between codes.
-     - ``trim`` at tt: 2.0041 kHz with bcs (code 7), 2.0028 kHz with wcs (code 21), largest step 0.32 dB (met).
+     - ``trim`` at tt: 2.0041 kHz with bcs (code 7), 2.0028 kHz with wcs (code 21), largest step 0.32 dB. Over the five corners in the sign-off run: 1.979 to 2.008 kHz, codes 3 (ff, bcs) to 28 (ss, wcs) (met).
    * - C6
      - The port table gives the input pin current in the wrong direction and only at typical.
      - medium
      - The datasheet states that the current flows into INP and INN, its largest value over corners, codes and signal, and the largest source resistance.
-     - Row ``input_current`` (project's own), from the inputs bench at code 31 over temperature and supply at every corner. ``inputs`` at ff: 8.15 uA.
+     - Row ``input_current`` (project's own), from the inputs bench at code 31 over temperature and supply at every corner: 7.92 to 8.17 uA in the sign-off run (met).

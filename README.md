@@ -41,6 +41,8 @@ Schematic netlists (no extracted layout yet), each row from `signoff sim signoff
 | input_current | `inputs --corner tt` | at most 8.5 | 8.1369 | uA | met on the schematic |
 | model | none | at least -3, at most 3 | not built | % | pending |
 
+Over the five corners, the whole `signoff run` (schematic) meets every row but thd and noise: trim 1.979 to 2.008 kHz, drift 1.787 to 2.180 kHz, function -3.97 to -2.92 dB, phase margins at least 56.3 degrees (pm_cm_int1 at sf), start-up at most 0.21 ms and input current at most 8.17 uA. THD reaches -39.9 dB at ff and -40 C, and noise 56.7 uVrms at sf.
+
 Not built yet, and listed in `signoff/pending`: the drawn rarray core with its DRC, LVS and extracted netlist, the Python model and its row, the area figure, the crossings run and the four planted faults. The THD and noise rows are not met yet. The design's levels and budgets are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review table in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
 
 ## Sign-off
