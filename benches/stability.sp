@@ -1,12 +1,10 @@
-* stability: differential and common-mode loops of both otas, each broken in place in a copy of the filter
+* stability: differential and common-mode loops of both otas, each broken in place in the filter's body
 
 .param amp=0 freq=2k
 .include fixture.inc
 
-.include probed.inc
-
 xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0
-+ s1p s1n s1p s1n y1p y1n v1p v1n cms1 cmi1 s2p s2n s2p s2n y2p y2n cms2 cmi2 lpfprobed
++ s1p s1n s1p s1n y1p y1n v1p v1n cms1 cmi1 s2p s2n s2p s2n y2p y2n cms2 cmi2 vg vsref lpfbody
 vdd vdd 0 {vdd}
 
 * differential probes between each ota's outputs (y) and the network (x)

@@ -10,7 +10,7 @@ bdiff outdiff 0 v=v(outp)-v(outn)
 .include trim.inc
 
 .control
-save outcommon outdiff
+save outcommon outdiff vcm
 
 * the default truncation tolerance stalls at the end of the ramp (timestep too small at iref)
 option trtol=1
@@ -29,8 +29,23 @@ if diff_settle > settle
 end
 let settle_ms = settle * 1000
 let common_end_v = common_end
-echo "settle_ms = $&settle_ms"
+
+* a circuit stuck in a wrong state also looks settled, so the time is printed only for the right one
+meas tran vcm_end avg v(vcm) from=2.3m to=2.5m
+let common_error_mv = abs(common_end - vcm_end) * 1000
+let diff_end_mv = abs(diff_end) * 1000
 echo "common_end_v = $&common_end_v"
+echo "common_error_mv = $&common_error_mv"
+echo "diff_end_mv = $&diff_end_mv"
+if common_error_mv < 50
+  if diff_end_mv < 20
+    echo "settle_ms = $&settle_ms"
+  else
+    echo "startup: differential output ends $&diff_end_mv mV from zero, no settling time"
+  end
+else
+  echo "startup: output common mode ends $&common_error_mv mV from vcm, no settling time"
+end
 .endc
 
 .end

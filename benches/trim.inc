@@ -8,6 +8,7 @@ set corner_vdd = "$&level"
 option temp=27
 alter vdd 3.3
 
+* bisection needs a gain that rises with code, which the trim bench checks over all 32 codes
 * every analysis makes a new current plot, so the search keeps its vectors in const
 setplot const
 let gains = vector(32) * 0

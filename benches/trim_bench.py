@@ -106,7 +106,11 @@ def main():
         except TrimError as error:
             sys.exit(f"trim bench: {error}")
         gains = [gain for _, gain in sorted(pairs)]
-        step = max(abs(later - earlier) for earlier, later in zip(gains, gains[1:]))
+        # the benches' in-deck search bisects, which is right only for a gain that rises with code
+        falls = [code + 1 for code, (earlier, later) in enumerate(zip(gains, gains[1:])) if later <= earlier]
+        if falls:
+            sys.exit(f"trim bench: the 2 kHz gain does not rise at code {falls[0]} with cap {cap}; see {table}")
+        step = max(later - earlier for earlier, later in zip(gains, gains[1:]))
         corners[cap] = corner_khz(folder, own_header, netlist, cap, code)
         print(f"code_{cap} = {code}")
         print(f"corner_{cap}_khz = {corners[cap]:.5g}")

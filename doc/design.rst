@@ -99,12 +99,12 @@ OTA2 input pair             1.2 %            5.4
 OTA2 other devices          0.3 %            2.8
 ==========================  ===============  ==============
 
-About 46 percent of the sink devices' own noise is flicker noise and the rest thermal. At tt the same bench gives 45.1 uVrms, and the whole sign-off run gives 43.4 (fs) to 56.7 uVrms (sf, -40 C, passives bcs), so the cold corners with low capacitance are worse than the budget's corner. The budget does not close by 8.4 uVrms (21 percent), which is 32 percent of the noise power. Halving the sinks' noise would need about twice their degeneration drop, which the slow, cold corner cannot give, since the summing node there already sits 0.16 V above VSREF and the cells' lower region edge has only 0.09 V left. The present sizes are kept as the balance between the noise row and the THD row at -40 C, and the noise row stands open.
+About 46 percent of the sink devices' own noise is flicker noise and the rest thermal. At tt the same bench gives 45.1 uVrms, and the whole sign-off run gives 43.4 (fs) to 56.7 uVrms (sf, -40 C, passives bcs), with 50.6 uVrms at ss, so both cold corners are worse than the budget's hot corner. At ff the budget does not close by 8.4 uVrms (21 percent), which is 32 percent of the noise power. Halving the sinks' noise would need about twice their degeneration drop, which the slow, cold corner cannot give, since the summing node there already sits 0.16 V above VSREF and the cells' lower region edge has only 0.09 V left. The present sizes are kept as the balance between the noise row and the THD row at -40 C, and the noise row stands open.
 
 Output offset
 ~~~~~~~~~~~~~
 
-The sensitivity bench (``sensitivity --corner tt``) inserts test sources into a copy of the filter and gives the true gains to the differential output: 10.6 from OTA1's input offset (about 10 in the architecture), 3.5 from OTA2's (about 5 in the architecture), and 0.328 mV per nA of error current at either summing node. The device sigmas come from the kit's mismatch model (sigma VT = 7 mV um / sqrt(WL) for sg13_hv_nmos and 4.5 mV um / sqrt(WL) for sg13_hv_pmos, and 0.5 percent um / sqrt(WL) of mobility for the NMOS).
+The sensitivity bench (``sensitivity --corner tt``) inserts test sources between the OTAs and the network of the filter's body (``lpfbody``, the same subcircuit that ``lpf`` uses) and gives the true gains to the differential output: 10.6 from OTA1's input offset (about 10 in the architecture), 3.5 from OTA2's (about 5 in the architecture), and 0.328 mV per nA of error current at either summing node. The device sigmas come from the kit's mismatch model (sigma VT = 7 mV um / sqrt(WL) for sg13_hv_nmos and 4.5 mV um / sqrt(WL) for sg13_hv_pmos, and 0.5 percent um / sqrt(WL) of mobility for the NMOS).
 
 ===============================================================  ==========
 source                                                           sigma

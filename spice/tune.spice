@@ -9,8 +9,10 @@ xm3 d pb n2 vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * trim bit: inverter and pmos switch that passes the bit's units to vg
 .subckt dacswitch t d vg vdd vss
+* small inverter, the bit is static
 xmp tb t vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn tb t vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* fully on at vgs of about 2.6 V, so its drop at the 0.53 uA of bit 4 is a few mV
 xms vg tb d vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends dacswitch
 
@@ -66,6 +68,7 @@ xu4p d4 PB VDD dacunit
 xs4 TRIM4 d4 VG VDD VSS dacswitch
 
 * summing level: rhigh divider at 5/14 of vdd
+* fourteen equal 200-square segments, so only their ratio sets va, and 3.8 MOhm draws 0.87 uA at 3.3 V
 xra1 VDD ra1 VSS rhigh w=0.5u l=100u
 xra2 ra1 ra2 VSS rhigh w=0.5u l=100u
 xra3 ra2 ra3 VSS rhigh w=0.5u l=100u
@@ -80,26 +83,37 @@ xrb2 rb1 rb2 VSS rhigh w=0.5u l=100u
 xrb3 rb2 rb3 VSS rhigh w=0.5u l=100u
 xrb4 rb3 rb4 VSS rhigh w=0.5u l=100u
 xrb5 rb4 VSS VSS rhigh w=0.5u l=100u
+* 0.6 pF with the tap's 0.87 MOhm puts a pole near 300 kHz
 xca va VSS cap_cmim w=20u l=20u
 
 * flipped voltage follower: mf holds its current, ms sinks the stack and replica currents
+* l = 10u like the cells, so vsref falls where their vt rises
 xmf fx va VSREF VSS sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* half the pb line, 0.5 uA
 xmb fx PB VDD VDD sg13_hv_pmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* wide and short, it sinks the dac and replica currents, about 4 uA, at a low gate level
 xms VSREF fx VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* 2.4 pF on vsref and 0.15 pF on fx set the two poles of the follower's loop
 xcs VSREF VSS cap_cmim w=40u l=40u
 xcf fx VSS cap_cmim w=10u l=10u
 
 * replica regulation: error amplifier holds rt at vcm through mr
+* 4/4 pair at 0.25 uA each, well above minimum area because its offset moves the replica current
 xma1 ad RT at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xma2 VPR VCM at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* long mirror load for output resistance
 xml1 ad ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xml2 VPR ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* half the reference, 0.5 uA tail
 xmat at NB VSS VSS sg13_hv_nmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* 1.35 pF on vpr is the regulation loop's dominant pole
 xcr VPR VDD cap_cmim w=30u l=30u
 
 * mr feeds the replica cell; its copies carry one replica current each
 xmr RT VPR VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* equal to mr, so the sink master gets one replica current
 xmk NSG VPR VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* a quarter of mr for the load pulls
 xmq nd VPR VDD VDD sg13_hv_pmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * ota load pulls, a quarter of the replica current per unit
