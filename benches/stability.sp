@@ -2,9 +2,10 @@
 
 .param amp=0 freq=2k
 .include fixture.inc
+.include probed.inc
 
 xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0
-+ s1p s1n s1p s1n y1p y1n v1p v1n cms1 cmi1 s2p s2n s2p s2n y2p y2n cms2 cmi2 vg vsref lpfbody
++ s1p s1n s1p s1n y1p y1n v1p v1n cms1 cmi1 s2p s2n s2p s2n y2p y2n cms2 cmi2 vg vsref probed
 vdd vdd 0 {vdd}
 
 * differential probes between each ota's outputs (y) and the network (x)
