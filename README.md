@@ -56,7 +56,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then the results table |
 | `make test` | the unit tests (trim procedure, noise split), then `signoff run signoff/lpf.toml` whole |
 
-Both first check the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and install gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME. The last CI run on a clean clone took 708 s for `make test` (12 minutes), after the package installs, and ended in SIGNOFF OPEN.
+Both first check the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and install gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME. The last CI run on a clean clone took 731 s for `make test` (12 minutes), after the package installs, and ended in SIGNOFF OPEN.
 
 `make results` takes about 15 minutes, most of it in the trim bench. `make pwell` runs the isolated p-well device check (KLayout DRC, Magic, netgen), and `make ota` the OTA's own loop and DC benches with model loads at the five corners. `make nodeset` must follow every netlist change, because the benches seed their first operating point from `benches/nodeset.inc`.
 
