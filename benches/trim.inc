@@ -1,5 +1,8 @@
 * production trim at 27 C and 3.3 V, then back to the corner's own conditions
 .control
+* every operating point restarts from the code-16 nodeset, from which Newton fails at any
+* other code, so skip straight to gmin stepping, which halves each analysis
+option noopiter
 op
 let level = v(dietemp)
 set corner_temp = "$&level"

@@ -43,6 +43,7 @@ def deck(header, netlist, control, after=""):
         "xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0 lpf",
         "vdd vdd 0 3.3",
         ".control",
+        "option noopiter",
         control,
         ".endc",
         after,
