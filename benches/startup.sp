@@ -2,7 +2,19 @@
 
 .param amp=0 freq=2k
 .include fixture.inc
-xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0 lpf
+xdut inp inn outp outn vcm iref pin0 pin1 pin2 pin3 pin4 vdd 0 lpf
+
+* trim pins from logic on the same supply, so a high bit rises with vdd through the driver's 1 kOhm
+btrim0 drive0 0 v=v(vdd)*u(v(trim0)-1)
+btrim1 drive1 0 v=v(vdd)*u(v(trim1)-1)
+btrim2 drive2 0 v=v(vdd)*u(v(trim2)-1)
+btrim3 drive3 0 v=v(vdd)*u(v(trim3)-1)
+btrim4 drive4 0 v=v(vdd)*u(v(trim4)-1)
+rtrim0 drive0 pin0 1k
+rtrim1 drive1 pin1 1k
+rtrim2 drive2 pin2 1k
+rtrim3 drive3 pin3 1k
+rtrim4 drive4 pin4 1k
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 bcommon outcommon 0 v=(v(outp)+v(outn))/2
 bdiff outdiff 0 v=v(outp)-v(outn)
@@ -10,7 +22,7 @@ bdiff outdiff 0 v=v(outp)-v(outn)
 .include trim.inc
 
 .control
-save outcommon outdiff vcm
+save outcommon outdiff vcm pin4 vdd
 
 * the default truncation tolerance stalls at the end of the ramp (timestep too small at iref)
 option trtol=1

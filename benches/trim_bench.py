@@ -1,32 +1,26 @@
 #!/usr/bin/env python3
 """Trim bench: the production trim at 27 C and 3.3 V with cap_cmim at either end of its spread.
 
-Run by signoff once a corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 For each capacitor end, ngspice measures the 2 kHz gain of all 32 codes, the product's
 procedure picks the code from that table, and a second run finds the -3 dB corner there.
-The figure corner_khz is the corner furthest from 2.00 kHz over both ends.
+The benches' own in-deck search (benches/trim.inc) runs on the same chip beside it, and its
+pick and every gain it measured must agree with the table. The figure corner_khz is the
+corner furthest from 2.00 kHz over both ends.
 """
 
-import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from command import BENCHES, BenchError, figure, run, signoff_inputs, simulate, with_cap  # noqa: E402
 from pearl_trim.trim import TrimError, choose_code, read_table  # noqa: E402
 
-CAP_LIB = re.compile(r"(cornerCAP\.lib\s+)cap_\w+")
 NOMINAL_KHZ = 2.0
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"trim bench: {name} is not set; run it through signoff")
-    return value
+GAIN_AGREEMENT_DB = 0.01
 
 
 def trim_levels(code, supply):
@@ -39,7 +33,7 @@ def deck(header, netlist, control, after=""):
         header,
         f".include {netlist}",
         ".param amp=0 freq=2k",
-        f".include {ROOT / 'benches' / 'fixture.inc'}",
+        f".include {BENCHES / 'fixture.inc'}",
         "xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0 lpf",
         "vdd vdd 0 3.3",
         ".control",
@@ -50,16 +44,6 @@ def deck(header, netlist, control, after=""):
         ".end",
         "",
     ])
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error", run.stdout + run.stderr):
-        sys.exit(f"trim bench: ngspice failed on {name}; see {folder / (name + '.log')}")
-    return run.stdout
 
 
 def gain_table(folder, header, netlist, cap):
@@ -75,51 +59,69 @@ def gain_table(folder, header, netlist, cap):
     output = simulate(folder, f"gains_{cap}", deck(header, netlist, "\n".join(steps)))
     rows = re.findall(r"(?m)^code_gain (\d+) (\S+)$", output)
     if len(rows) != 32:
-        sys.exit(f"trim bench: {len(rows)} of 32 code gains printed for cap {cap}")
-    table = folder / f"gains_{cap}.csv"
+        raise BenchError(f"{len(rows)} of 32 code gains printed for cap {cap}")
+    table = Path(folder) / f"gains_{cap}.csv"
     table.write_text("code,gain_db\n" + "".join(f"{code},{gain}\n" for code, gain in rows))
     return table
 
 
+def in_deck_search(folder, header, netlist, cap):
+    """The code that benches/trim.inc picks, with the gains that it measured on the way."""
+    after = f".include {BENCHES / 'trim.inc'}"
+    output = simulate(folder, f"search_{cap}", deck(header, netlist, "", after))
+    steps = {int(code): float(gain) for code, gain in re.findall(r"(?m)^trim_step: code (\d+) gain (\S+)$", output)}
+    if not steps:
+        raise BenchError(f"the in-deck search printed no step for cap {cap}")
+    return int(figure(output, "trim_code")), steps
+
+
 def corner_khz(folder, header, netlist, cap, code):
-    after = f".include {ROOT / 'benches' / 'corner.inc'}"
+    after = f".include {BENCHES / 'corner.inc'}"
     output = simulate(folder, f"corner_{cap}", deck(header, netlist, trim_levels(code, 3.3), after))
-    found = re.findall(r"(?m)^corner_khz = (\S+)$", output)
-    if len(found) != 1:
-        sys.exit(f"trim bench: no corner found for cap {cap} at code {code}")
-    return float(found[0])
+    return figure(output, "corner_khz")
+
+
+def trim(folder, header, netlist, cap):
+    own_header = with_cap(header, cap)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        table_run = pool.submit(gain_table, folder, own_header, netlist, cap)
+        search_run = pool.submit(in_deck_search, folder, own_header, netlist, cap)
+        table = table_run.result()
+        deck_code, steps = search_run.result()
+    try:
+        pairs = read_table(table)
+        code = choose_code(pairs)
+    except TrimError as error:
+        raise BenchError(str(error)) from None
+
+    gains = [gain for _, gain in sorted(pairs)]
+    # the in-deck search bisects, which is right only for a gain that rises with code
+    falls = [code + 1 for code, (earlier, later) in enumerate(zip(gains, gains[1:])) if later <= earlier]
+    if falls:
+        raise BenchError(f"the 2 kHz gain does not rise at code {falls[0]} with cap {cap}; see {table}")
+    for step, gain in steps.items():
+        if abs(gain - gains[step]) > GAIN_AGREEMENT_DB:
+            raise BenchError(f"cap {cap}: the in-deck search read {gain} dB at code {step}, the table {gains[step]} dB")
+    if deck_code != code:
+        raise BenchError(f"cap {cap}: the in-deck search picks code {deck_code}, the trim procedure code {code}")
+
+    step = max(later - earlier for earlier, later in zip(gains, gains[1:]))
+    return code, deck_code, step, corner_khz(folder, own_header, netlist, cap, code)
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = environment("SIGNOFF_NETLIST")
-    if not CAP_LIB.search(header):
-        sys.exit("trim bench: the header holds no cornerCAP.lib section to replace")
+    folder, header, netlist = signoff_inputs()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(("bcs", "wcs"), pool.map(lambda cap: trim(folder, header, netlist, cap), ("bcs", "wcs"))))
 
-    corners = {}
-    for cap in ("bcs", "wcs"):
-        own_header = CAP_LIB.sub(rf"\g<1>cap_{cap}", header)
-        table = gain_table(folder, own_header, netlist, cap)
-        try:
-            pairs = read_table(table)
-            code = choose_code(pairs)
-        except TrimError as error:
-            sys.exit(f"trim bench: {error}")
-        gains = [gain for _, gain in sorted(pairs)]
-        # the benches' in-deck search bisects, which is right only for a gain that rises with code
-        falls = [code + 1 for code, (earlier, later) in enumerate(zip(gains, gains[1:])) if later <= earlier]
-        if falls:
-            sys.exit(f"trim bench: the 2 kHz gain does not rise at code {falls[0]} with cap {cap}; see {table}")
-        step = max(later - earlier for earlier, later in zip(gains, gains[1:]))
-        corners[cap] = corner_khz(folder, own_header, netlist, cap, code)
+    for cap, (code, deck_code, step, corner) in results.items():
         print(f"code_{cap} = {code}")
-        print(f"corner_{cap}_khz = {corners[cap]:.5g}")
+        print(f"deck_code_{cap} = {deck_code}")
+        print(f"corner_{cap}_khz = {corner:.5g}")
         print(f"largest_step_{cap}_db = {step:.4g}")
-
-    worst = max(corners.values(), key=lambda value: abs(value - NOMINAL_KHZ))
+    worst = max((corner for *_, corner in results.values()), key=lambda value: abs(value - NOMINAL_KHZ))
     print(f"corner_khz = {worst:.5g}")
 
 
 if __name__ == "__main__":
-    main()
+    run(main)

@@ -26,6 +26,35 @@ xota2 X2P X2N Y2P Y2N VCM CMS2 CMI2 IB2 IL2 VDD VSS ota
 xc2p S2P OUTN cap_cmim w=476.1u l=476.1u
 xc2n S2N OUTP cap_cmim w=476.1u l=476.1u
 
+
+* bottom plates on metal5, 7.1 aF/um2 and 27.5 aF/um to substrate, which the kit's cap_cmim leaves out
+cb1p V1N VSS 0.85p
+cb1n V1P VSS 0.85p
+cb2p OUTN VSS 1.67p
+cb2n OUTP VSS 1.67p
+
+* estimated wires between blocks, 500 um of metal2 at 0.1 fF/um each
+cw1 INP VSS 50f
+cw2 INN VSS 50f
+cw3 S1P VSS 50f
+cw4 S1N VSS 50f
+cw5 V1P VSS 50f
+cw6 V1N VSS 50f
+cw7 S2P VSS 50f
+cw8 S2N VSS 50f
+cw9 OUTP VSS 50f
+cw10 OUTN VSS 50f
+cw11 VG VSS 50f
+cw12 VCM VSS 50f
+cw13 VSREF VSS 50f
+cw14 RT VSS 50f
+cw15 NSG VSS 50f
+cw16 IL1 VSS 50f
+cw17 IL2 VSS 50f
+cw18 IB1 VSS 50f
+cw19 IB2 VSS 50f
+cw20 PB VSS 50f
+
 .ends lpfbody
 
 .subckt lpf INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
