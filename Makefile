@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff nodeset pwell ota
+.PHONY: setup results test unit signoff nodeset pwell ota crossings
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -38,3 +38,17 @@ pwell: setup
 ota: setup
 	benches/blocks/ota_loop.sh build/ota
 	DECK=ota_dc.sp benches/blocks/ota_loop.sh build/ota
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside ci
+CROSSINGS = ss_bcs ff_wcs ff_low ff_cold tt_bcs tt_wcs
+crossings: setup
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+		for bench in cells drift; do \
+			log=build/crossings/$$bench.$$corner.log; \
+			signoff sim benches/crossings/crossings.toml $$bench --corner $$corner > $$log 2>&1; \
+			grep '^row' $$log || { echo "$$bench $$corner: no row printed, see $$log"; status=1; }; \
+		done; \
+	done; \
+	benches/blocks/ota_loop.sh build/crossings/ota $(CROSSINGS) || status=1; \
+	exit $$status

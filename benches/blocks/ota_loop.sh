@@ -26,11 +26,21 @@ declare -A table=(
   [ff]="ff bcs 85 3.6 0.3 1.0"
   [sf]="sf bcs -40 3.0 0.8 1.5"
   [fs]="fs wcs 85 3.0 0.3 1.0"
+  [ss_bcs]="ss bcs -40 3.0 0.8 1.5"
+  [ff_wcs]="ff wcs 85 3.6 0.3 1.0"
+  [ff_low]="ff bcs 85 3.0 0.3 1.0"
+  [ff_cold]="ff bcs -40 3.0 0.8 1.5"
+  [tt_bcs]="tt bcs 27 3.3 0.45 1.3"
+  [tt_wcs]="tt wcs 27 3.3 0.45 1.3"
 )
 
 name="$(basename "$deck" .sp)"
 failed=0
 for corner in "${corners[@]}"; do
+  if [ -z "${table[$corner]:-}" ]; then
+    echo "no corner $corner in the table" >&2
+    exit 2
+  fi
   read -r process passive temp supply vsref vcm <<< "${table[$corner]}"
   sed -e "s/^\.lib cornerMOShv\.lib mos_.*/.lib cornerMOShv.lib mos_$process/" \
       -e "s/^\.lib cornerCAP\.lib cap_.*/.lib cornerCAP.lib cap_$passive/" \
