@@ -11,88 +11,141 @@ set corner_vdd = "$&level"
 option temp=27
 alter vdd 3.3
 
-* bisection needs a gain that rises with code, which the trim bench checks over all 32 codes
+* the search brackets -3.01 dB between two neighbouring codes, stepping by the slope seen so far
+* it needs a gain that rises with code, which the trim bench checks over all 32 codes
 * every analysis makes a new current plot, so the search keeps its vectors in const
 setplot const
+let target = -3.01
 let gains = vector(32) * 0
 let known = vector(32) * 0
-let lo = 0
-let hi = 32
+let code = 16
+let previous = -1
+let slope = 0.2
+let rounds = 0
 let searching = 1
 while searching > 0
-  let bisecting = 0
-  if lo < hi
-    let bisecting = 1
-  end
-  let code = -1
-  if bisecting > 0
-    let code = floor((lo + hi) / 2)
-  else
-    if lo > 0
-      if known[lo - 1] = 0
-        let code = lo - 1
-      end
+  let bit = code
+  let level = 3.3 * (bit % 2)
+  alter vtrim0 $&level
+  let bit = floor(bit / 2)
+  let level = 3.3 * (bit % 2)
+  alter vtrim1 $&level
+  let bit = floor(bit / 2)
+  let level = 3.3 * (bit % 2)
+  alter vtrim2 $&level
+  let bit = floor(bit / 2)
+  let level = 3.3 * (bit % 2)
+  alter vtrim3 $&level
+  let bit = floor(bit / 2)
+  let level = 3.3 * (bit % 2)
+  alter vtrim4 $&level
+  ac lin 1 2k 2k
+  let acgain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+  set gain_text = "$&acgain"
+  destroy
+  setplot const
+  let gain = $gain_text
+  let gains[code] = gain
+  let known[code] = 1
+  echo "trim_step: code $&code gain $&gain"
+  let rounds = rounds + 1
+
+  * slope from the last two codes, kept positive
+  if previous >= 0
+    let measured = (gain - gains[previous]) / (code - previous)
+    if measured > 0.02
+      let slope = measured
     end
-    if code < 0
-      if lo < 32
-        if known[lo] = 0
-          let code = lo
+  end
+  let previous = code
+
+  * highest code below the target and lowest code at or above it
+  let lo = -1
+  let hi = 32
+  let index = 0
+  while index < 32
+    if known[index] > 0
+      if gains[index] < target
+        let lo = index
+      else
+        if hi > 31
+          let hi = index
         end
       end
     end
+    let index = index + 1
   end
-  if code < 0
+
+  let code = -1
+  let next_to = lo + 1
+  if hi = next_to
     let searching = 0
-  else
-    let bit = code
-    let level = 3.3 * (bit % 2)
-    alter vtrim0 $&level
-    let bit = floor(bit / 2)
-    let level = 3.3 * (bit % 2)
-    alter vtrim1 $&level
-    let bit = floor(bit / 2)
-    let level = 3.3 * (bit % 2)
-    alter vtrim2 $&level
-    let bit = floor(bit / 2)
-    let level = 3.3 * (bit % 2)
-    alter vtrim3 $&level
-    let bit = floor(bit / 2)
-    let level = 3.3 * (bit % 2)
-    alter vtrim4 $&level
-    ac lin 1 2k 2k
-    let acgain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
-    set gain_text = "$&acgain"
-    destroy
-    setplot const
-    let gain = $gain_text
-    let gains[code] = gain
-    let known[code] = 1
-    echo "trim_step: code $&code gain $&gain"
-    if bisecting > 0
-      if gain >= -3.01
-        let hi = code
+  end
+  if hi = 0
+    let searching = 0
+  end
+  if lo = 31
+    let searching = 0
+  end
+  if rounds >= 12
+    let searching = 0
+  end
+  if searching > 0
+    if lo < 0
+      let code = floor(hi - (gains[hi] - target) / slope + 0.5)
+      let limit = hi - 1
+      if code > limit
+        let code = limit
+      end
+      if code < 0
+        let code = 0
+      end
+    else
+      if hi > 31
+        let code = floor(lo + (target - gains[lo]) / slope + 0.5)
+        if code < next_to
+          let code = next_to
+        end
+        if code > 31
+          let code = 31
+        end
       else
-        let lo = code + 1
+        let code = floor(lo + (target - gains[lo]) / (gains[hi] - gains[lo]) * (hi - lo) + 0.5)
+        let limit = hi - 1
+        if code < next_to
+          let code = next_to
+        end
+        if code > limit
+          let code = limit
+        end
       end
     end
   end
 end
 
-* nearest to -3.01 dB, the lower code on a tie
-if lo = 0
+* nearest to -3.01 dB, the lower code on a tie; no code unless bracketed
+let best_code = -1
+let next_to = lo + 1
+if hi = 0
   let best_code = 0
 else
-  if lo = 32
+  if lo = 31
     let best_code = 31
   else
-    let below = abs(gains[lo - 1] + 3.01)
-    let above = abs(gains[lo] + 3.01)
-    if below <= above
-      let best_code = lo - 1
-    else
-      let best_code = lo
+    if hi = next_to
+      let below = abs(gains[lo] - target)
+      let above = abs(gains[hi] - target)
+      if below <= above
+        let best_code = lo
+      else
+        let best_code = hi
+      end
     end
   end
+end
+if best_code < 0
+  echo "Error: the trim search found no bracket in $&rounds codes"
+  quit 1
 end
 let trim_gain = gains[best_code]
 echo "trim_code = $&best_code"

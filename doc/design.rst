@@ -118,3 +118,30 @@ measured, 30 samples (``offset --corner tt``)                    6.6 mV
 ===============================================================  ==========
 
 A cell device's VT error moves its current by K U0 (triode device) or K (U0 - VT)/n (diode device), 1.8 g in all for one cell side at tt, which puts a cell side at 1.5 sigma VT at the output. A sink unit carries about 2.5 uA with 0.27 V across its degeneration at tt (from the operating point in ``benches/nodeset.inc``). Its current moves by its device's VT error over about 100 kOhm of degeneration and 14 kOhm of 1/gm, 4.3 nA for 0.5 mV, so the sinks are the largest share, against 4 mV in the architecture. The row is met at tt with 1.4 mV to spare. It is not yet run at the other corners, where the sinks' smaller degeneration drop at ss and -40 C raises their share.
+
+Response shape
+--------------
+
+The shape bench (``benches/shape.sp``) trims the filter, sweeps it from 10 Hz to 1 MHz and compares it with an ideal second-order Butterworth that has the same -3.01 dB point. It prints the largest deviation up to twice the corner, the peaking and the highest level from twenty times the corner (where the ideal response is 52 dB down) to 1 MHz, all relative to the 10 Hz gain.
+
+======  ======================  ==========  =================
+corner  deviation to 2 f0       peaking     highest stopband
+======  ======================  ==========  =================
+tt      0.74 dB                 0.069 dB    -48.5 dB
+ss      1.11 dB                 0.140 dB    -51.9 dB
+ff      0.53 dB                 0.037 dB    -44.2 dB
+sf      0.95 dB                 0.102 dB    -51.8 dB
+fs      0.94 dB                 0.106 dB    -49.5 dB
+======  ======================  ==========  =================
+
+Runs: ``shape --corner tt`` and ``shape --corner ff,ss,sf,fs``, schematic. The response falls faster than the ideal between the corner and about four times the corner, and its small peaking shows a Q a little above 0.707. Both follow from the integrators' excess phase, which is largest at the slow, cold corner. Above the OTAs' unity-gain frequencies (about 200 kHz) the integrators no longer hold their summing nodes, and the input reaches the outputs through the cells and the integrating capacitors directly. The response therefore stops falling near -44 to -52 dB between 200 and 450 kHz, where the ideal filter is below -80 dB. A larger output-stage current would lower that floor, but the supply row leaves no room for it, so no size was changed. The stopband level is not a row of the specification, and the figures above are recorded for the integrator of the macro.
+
+Estimated wire loads
+--------------------
+
+Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A net between blocks is taken as 500 um of Metal2 at 0.1 fF/um (area and fringe from the kit's Magic extraction rules, 18 aF/um2 and 35 aF/um per edge, with as much again for coupling), which gives 50 fF on each of them in ``lpfbody``. The integrating capacitors' bottom plates on Metal5 add 7.1 aF/um2 and 27.5 aF/um to substrate, which the kit's cap_cmim model leaves out: 0.85 pF on each OTA1 output and 1.67 pF on each filter output. Nets inside the blocks are not loaded yet, and that stands in the pending list.
+
+Bench run time
+--------------
+
+Every operating point of the filter restarts from the code-16 nodeset, and Newton from there fails at any other code, so the benches skip straight to gmin stepping (``option noopiter``), which costs 4 to 6 s an analysis. The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three AC analyses at tt (codes 16, 14 and 13) where the bisection took six. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and took 3.3 minutes of wall time (7 CPU minutes) at tt.
