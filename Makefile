@@ -1,7 +1,8 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff nodeset pwell ota
+.PHONY: setup results test unit signoff nodeset pwell layout layout-check layout-picture ota
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -32,7 +33,17 @@ nodeset: setup
 	$(PYTHON) benches/nodeset.py
 
 pwell: setup
-	layout/pwell_check.sh
+	layout/check.sh pwell_nmos
+
+# the resistor-cell core, then its drc, lvs and own rule measures
+layout: setup
+	$(LAYOUT_PYTHON) layout/rarray.py build/layout/rarray.gds
+
+layout-check: setup
+	layout/check.sh rarray spice/rarray.spice
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/rarray.gds doc/rarray_layout.png
 
 # the ota alone with model loads, loop and dc benches at the five corners
 ota: setup
