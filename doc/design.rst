@@ -5,7 +5,7 @@ pearl-trim is a fully differential MOSFET-C Tow-Thomas biquad on sg13_hv devices
 
 The tuning block sets VG from a replica stack of cell devices fed by the 5-bit DAC, so one code picked at test sets R and the corner. The summing level VSREF comes from a flipped voltage follower on a 5/14 tap of VDD. A replica cell from a regulated copy of VCM to VSREF gives the current of one cell, which is mirrored into the summing-node sinks and into the OTAs' output loads.
 
-Every figure below is a schematic simulation (``signoff sim signoff/lpf.toml BENCH --corner C``, run on this netlist) or a table from ``tables/gmid.py``. Nothing here comes from an extracted layout, because the core is not drawn yet.
+Every figure below is a schematic simulation (``signoff sim signoff/lpf.toml BENCH --corner C``, run on this netlist) or a table from ``tables/gmid.py``. Nothing here comes from an extracted layout, because the benches still simulate the core's schematic.
 
 Device tables
 -------------
@@ -27,7 +27,61 @@ The body-on-VSS column rests the source at 0.4 V, the summing level. The hand es
 Isolated p-well
 ---------------
 
-``layout/pwell_nmos.py`` draws one sg13_hv_nmos (2/10) in a p-well on nBuLay with an n-well ring at VDD, and ``layout/pwell_check.sh`` (``make pwell``) runs KLayout DRC, Magic extraction and netgen. The last run gave no DRC error in the main and the extra rule decks, an extracted device ``sg13_hv_nmos w=2u l=10u`` whose body is the well net, and "Circuits match uniquely" against ``layout/pwell_nmos.spice``. The cells, the replica stack and the replica cells therefore have their bodies on their own sources, as the architecture intends, and the body-on-VSS cost (0.11 V more VT on the upper stack device and the drift of R7) does not arise.
+``layout/pwell_nmos.py`` draws one sg13_hv_nmos (2/10) in a p-well on nBuLay with an n-well ring at VDD, and ``layout/check.sh pwell_nmos`` (``make pwell``) runs KLayout DRC, Magic extraction and netgen. The last run gave no DRC error in the main and the extra rule decks, an extracted device ``sg13_hv_nmos w=2u l=10u`` whose body is the well net, and "Circuits match uniquely" against ``layout/pwell_nmos.spice``. The cells, the replica stack and the replica cells therefore have their bodies on their own sources, as the architecture intends, and the body-on-VSS cost (0.11 V more VT on the upper stack device and the drift of R7) does not arise.
+
+Core layout
+-----------
+
+``layout/rarray.py`` draws the resistor-cell core ``rarray`` into ``build/layout/rarray.gds`` (``make layout``). Every size sits in a constant at the top of the script: finger width, length and count of the cell devices, the replica cell's finger width, and the sink unit's device and degeneration. A finger count, width or length can change there alone, and the same script still drew a core free of DRC errors that matched a schematic with 12 cell fingers of 4.2 um, ng=3 sink devices and four 2.5 um degeneration fingers.
+
+Each series device is one vertical active strip with its gates across it and no contact between them, so it extracts as the schematic's chain of fingers. The source contacts are at the bottom, the drain contacts at the top, and a poly bar along the right side joins the gates. A p+ body tap runs beside every strip, so every device in a well sees the same neighbours. The gate-to-gate gap is 0.38 um everywhere, because a dummy needs a contact in each gap to be a shorted dummy, and the dummies keep the drawn devices' gate pitch that way.
+
+The upper row holds the six isolated p-wells, each ringed by an n-well tap at VDD over its own nBuLay. The N-side wells are the mirror images of the P-side wells about the core's vertical centre line, so every P device has its N partner at the mirrored place.
+
+==========  ====================================================================
+well        strips from the outer end (N side mirrored)
+==========  ====================================================================
+S2P, S2N    dummy, r2 diode, r2 triode, dummy
+S1P, S1N    dummy, r1 diode, r1 triode, rq diode, rq triode, r3 diode, r3 triode, dummy
+VCM         dummy, st1, st2, dummy
+VSREF       dummy, sb1 to sb3, replica cell diode, replica cell triode, sb4 to sb6, dummy
+==========  ====================================================================
+
+The VCM and VSREF wells sit side by side in the middle. The lower row holds the seventeen sink units with a dummy unit at each end, the master in the middle and the order S1P, S1N, S2P, S2N, S1P, S1N, S1P, S1N from each end inwards, so the units of every summing node share the master's centroid. A unit is its sink device above its degeneration, folded into three columns of two fingers, with a substrate tap strip along its left side.
+
+Metal1 carries the device connections and each well's source bus. Metal2 stubs run vertically to Metal3 tracks: drains and triode gates to the tracks over the upper row, and well sources, ring taps, sink drains and sink gates to the tracks between the rows. Every port is labelled in the top cell.
+
+======================================  =======  ===========================
+port                                    metal    place
+======================================  =======  ===========================
+INP INN V1P V1N OUTP OUTN VG VCM RT     Metal3   tracks over the wells
+S1P S1N S2P S2N NSG VDD                 Metal3   tracks between the rows
+VSREF                                   Metal1   source bus of the VSREF well
+VSS                                     Metal1   tap bus under the sinks
+======================================  =======  ===========================
+
+The core measures 291.3 um by 178.0 um (51,840 um2). ``doc/rarray_layout.png`` is drawn by ``layout/picture.py`` (``make layout-picture``).
+
+Checks
+~~~~~~
+
+``make layout-check`` (``layout/check.sh rarray spice/rarray.spice``) runs the kit's KLayout deck with and without its extra rules, ``layout/rules.py``, Magic extraction and netgen. netgen does not drop shorted dummies, so the script leaves out every extracted device whose drain, gate and source share one net before it compares, as the sign-off's own comparison does. The last run gave no DRC error in either rule set, 532 extracted devices of which 136 are dummies, and "Circuits match uniquely" with no property error. ``signoff run signoff/rarray.toml --only drc,lvs,pex`` passes all three groups.
+
+``layout/rules.py GDS CELL`` measures two of the kit's rules itself. For LU.b it gives the largest distance from any point of n+ active outside n-well to the nearest p+ tap outside n-well, found by growing the taps with a 64-sided polygon inside a circle and bisecting the reach. For the wide-metal rules it gives the smallest space beside a line wider than the rule's width over a run above the rule's run, and prints ``inf`` where no such space lies within twice the bound (or the bound plus 2 um). It exits with 1 on a violation and with 2 on a missing file, an unreadable GDS or a missing cell.
+
+==========================  ================  ==========
+rule                        bound             rarray
+==========================  ================  ==========
+LU.b, reach to a tie        at most 20 um     10.80 um
+M1.e                        at least 0.22 um  0.40 um
+M3.e                        at least 0.24 um  0.70 um
+M1.f, M2 to M5, TM2.bR      as the rule       inf
+==========================  ================  ==========
+
+Extraction
+~~~~~~~~~~
+
+``signoff extract signoff/rarray.toml rarray`` writes ``build/extracted/rarray.spice``, with 2459 fF of wiring capacitance. About 1.3 pF of it is the gate area and edge of the drawn devices (14,940 um2 at 87.4 aF/um2), because the kit's Magic technology lists the transistor types under ``allpoly`` in its poly-to-substrate capacitance. The extracted netlist therefore carries each gate's capacitance to its body twice, once in the device model and once as a wire capacitor (about 53 fF for each cell device). The wells' junctions to VDD and the substrate are not in the netlist at all.
 
 Operating levels
 ----------------

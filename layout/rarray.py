@@ -14,6 +14,7 @@ SINK_FINGERS = 2
 DEGEN_W = 2.0
 DEGEN_L = 10.0
 DEGEN_FINGERS = 6
+DEGEN_COLUMNS = 3
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -302,38 +303,52 @@ class Well:
 
 
 class Sink:
-    """A sink unit: the sink device over its triode degeneration, with a substrate tap at its side."""
+    """A sink unit: the sink device over its folded triode degeneration, with a substrate tap at its side."""
 
     def __init__(self):
         self.main = Strip(SINK_W / SINK_FINGERS, SINK_L, SINK_FINGERS, True)
-        self.degen = Strip(DEGEN_W, DEGEN_L, DEGEN_FINGERS, False)
-        self.dummy_degen = Strip(DEGEN_W, DEGEN_L, DEGEN_FINGERS, True)
+        self.columns = max(count for count in range(1, DEGEN_COLUMNS + 1) if DEGEN_FINGERS % count == 0)
+        fingers = DEGEN_FINGERS // self.columns
+        self.degen = Strip(DEGEN_W, DEGEN_L, fingers, False)
+        self.dummy_degen = Strip(DEGEN_W, DEGEN_L, fingers, True)
         self.x0 = TAP + TAP_SPACE
+        self.column_pitch = DEGEN_W + BAR_SPACE + BAR + 0.4
         self.main_y = self.degen.top + 1.2
         self.top = self.main_y + self.main.top
-        self.width = self.x0 + max(self.main.bar[1], self.degen.bar[1])
-        self.pitch = self.x0 + max(self.main.width, self.degen.width) + PITCH_EXTRA - TAP - TAP_SPACE
+        degen_right = (self.columns - 1) * self.column_pitch + self.degen.bar[1]
+        self.width = self.x0 + max(self.main.bar[1], degen_right)
+        self.pitch = self.width + PITCH_EXTRA - BAR - BAR_SPACE - TAP - TAP_SPACE
 
     def draw(self, canvas, router, centre, bottom, drain, mirror=False):
         ox = centre - self.width / 2 if not mirror else centre + self.width / 2
         canvas.at(ox, bottom, mirror)
         x0 = self.x0
         main, degen = self.main, self.degen if drain else self.dummy_degen
-        draw_strip(canvas, degen, x0, 0, tap=False)
+        columns = [x0 + index * self.column_pitch for index in range(self.columns)]
+        for x in columns:
+            draw_strip(canvas, degen, x, 0, tap=False)
         draw_strip(canvas, main, x0, self.main_y, tap=False)
         draw_tap(canvas, x0 - TAP_SPACE - TAP, 0, self.top)
         canvas.box(METAL1, x0 - TAP_SPACE - TAP, -1.0, x0 - TAP_SPACE, self.top)
-        b1, b2 = degen.row_metal(0)
-        canvas.box(METAL1, x0 - TAP_SPACE - TAP, b1, x0 + degen.width, b2)
         if drain is None:
-            tie_dummy(canvas, degen, x0, 0)
+            for x in columns:
+                tie_dummy(canvas, degen, x, 0)
             tie_dummy(canvas, main, x0, self.main_y)
             return
+
+        # degeneration from the rightmost column, down and up in turn, to vss at the tap
+        for index in range(self.columns - 1):
+            row = 0 if index % 2 == 0 else -1
+            right, left = columns[-1 - index], columns[-2 - index]
+            r1, r2 = degen.row_metal(row)
+            canvas.box(METAL1, left, r1, right + degen.width, r2)
+        r1, r2 = degen.row_metal(-1 if self.columns % 2 == 0 else 0)
+        canvas.box(METAL1, x0 - TAP_SPACE - TAP, r1, x0 + degen.width, r2)
 
         # sources of the sink device to the top of the degeneration
         link = x0 + main.width - 0.9
         t1, t2 = degen.row_metal(-1)
-        canvas.box(METAL1, x0, t1, link + 0.2, t2)
+        canvas.box(METAL1, columns[-1], t1, max(link + 0.2, columns[-1] + degen.width), t2)
         canvas.via(VIA1, link, (t1 + t2) / 2)
         rows = range(0, len(main.rows), 2)
         last = self.main_y + sum(main.row_metal(max(rows))) / 2
@@ -352,7 +367,10 @@ class Sink:
         gate_y = self.main_y + main.bar_via
         canvas.via(VIA1, x0 + main.bar_centre, gate_y)
         router.stub(canvas, x0 + main.bar_centre, gate_y, "NSG", "up")
-        canvas.via(VIA1, x0 + degen.bar_centre, degen.bar_via)
+        for x in columns:
+            canvas.via(VIA1, x + degen.bar_centre, degen.bar_via)
+        canvas.box(METAL2, columns[0] + degen.bar_centre - STUB / 2, degen.bar_via - 0.15,
+                   columns[-1] + degen.bar_centre + STUB / 2, degen.bar_via + 0.15)
         router.stub(canvas, x0 + degen.bar_centre, degen.bar_via, "VDD", "up")
 
 

@@ -58,7 +58,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 Both first check the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and install gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME. The last CI run on a clean clone took 731 s for `make test` (12 minutes), after the package installs, and ended in SIGNOFF OPEN.
 
-`make results` takes about 15 minutes, most of it in the trim bench. `make pwell` runs the isolated p-well device check (KLayout DRC, Magic, netgen), and `make ota` the OTA's own loop and DC benches with model loads at the five corners. `make nodeset` must follow every netlist change, because the benches seed their first operating point from `benches/nodeset.inc`.
+`make results` takes about 15 minutes, most of it in the trim bench. `make pwell` runs the isolated p-well device check (KLayout DRC, Magic, netgen). `make layout` draws the resistor-cell core into `build/layout/rarray.gds`, `make layout-check` runs the same checks and `layout/rules.py` on it, and `make layout-picture` renews `doc/rarray_layout.png`. `make ota` runs the OTA's own loop and DC benches with model loads at the five corners. `make nodeset` must follow every netlist change, because the benches seed their first operating point from `benches/nodeset.inc`.
 
 The production trim procedure reads the measured 2 kHz gain of each code and prints the code nearest -3.01 dB:
 
@@ -72,7 +72,7 @@ The production trim procedure reads the measured 2 kHz gain of each code and pri
 | benches/ | ngspice decks for the rows, the trim bench, the noise split and the results table |
 | pearl_trim/ | the production trim procedure |
 | tables/ | gm/ID tables of the sg13_hv devices and their generator |
-| layout/ | the isolated p-well device check |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the resistor-cell core's layout script, the isolated p-well device, their check, the latch-up and wide-metal measures and the picture script |
+| signoff/ | the sign-off configurations (lpf, and rarray for the drawn core), the locked limits and the pending list |
 | doc/ | design notes, datasheet, review table and failure notes |
 | tests/ | unit tests, with their inputs in tests/cases/ |
