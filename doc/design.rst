@@ -60,7 +60,7 @@ VSREF                                   Metal1   source bus of the VSREF well
 VSS                                     Metal1   tap bus under the sinks
 ======================================  =======  ===========================
 
-The core measures 291.3 um by 178.0 um (51,840 um2). ``doc/rarray_layout.png`` is drawn by ``layout/picture.py`` (``make layout-picture``).
+The core measures 291.3 um by 177.3 um (51,636 um2). ``doc/rarray_layout.png`` is drawn by ``layout/picture.py`` (``make layout-picture``).
 
 Checks
 ~~~~~~
@@ -81,7 +81,7 @@ M1.f, M2 to M5, TM2.bR      as the rule       inf
 Extraction
 ~~~~~~~~~~
 
-``signoff extract signoff/rarray.toml rarray`` writes ``build/extracted/rarray.spice``, with 2459 fF of wiring capacitance. About 1.3 pF of it is the gate area and edge of the drawn devices (14,940 um2 at 87.4 aF/um2), because the kit's Magic technology lists the transistor types under ``allpoly`` in its poly-to-substrate capacitance. The extracted netlist therefore carries each gate's capacitance to its body twice, once in the device model and once as a wire capacitor (about 53 fF for each cell device). The wells' junctions to VDD and the substrate are not in the netlist at all.
+``signoff extract signoff/rarray.toml rarray`` writes ``build/extracted/rarray.spice``, with 2457 fF of wiring capacitance. At least 1.3 pF of it is the drawn devices' own gate area (14,940 um2 at 87.4 aF/um2), because the kit's Magic technology lists the transistor types under ``allpoly`` in its poly-to-substrate capacitance. The extracted netlist therefore carries each gate's capacitance to its body twice, once in the device model and once as a wire capacitor (about 53 fF for each cell device). The wells' junctions to VDD and the substrate are not in the netlist at all.
 
 Operating levels
 ----------------

@@ -201,8 +201,13 @@ class Router:
                 wire = (x - STUB / 2, y - VIA / 2 - 0.06, x + STUB / 2, track + TRACK / 2)
             else:
                 wire = (x - STUB / 2, track - TRACK / 2, x + STUB / 2, y + VIA / 2 + 0.06)
-            # a stub next to one of its own net shares that stub's via
-            if not any(other == net and abs(wire[0] - earlier[0]) < 0.6 for earlier, other in wires):
+            # a stub too close to one of its own net for a via of its own is merged into that stub
+            near = [earlier for earlier, other in wires if other == net and abs(wire[0] - earlier[0]) < 0.6]
+            if near:
+                earlier = near[0]
+                canvas.box(METAL2, min(wire[0], earlier[0]), max(wire[1], earlier[1]),
+                           max(wire[2], earlier[2]), min(wire[3], earlier[3]))
+            else:
                 canvas.via(VIA2, x, track)
             wires.append((wire, net))
             canvas.box(METAL2, *wire)
@@ -216,7 +221,6 @@ class Router:
                 canvas.box(METAL3_PIN, low - 0.5, y - TRACK / 2, low + 1.5, y + TRACK / 2)
                 canvas.cell.add(gdstk.Label(net, (snap(low + 0.5), snap(y)),
                                             layer=METAL3_PIN[0], texttype=METAL3_PIN[1]))
-
 
     @staticmethod
     def check(wires):
@@ -250,7 +254,7 @@ class Well:
     def outer_width(self):
         return self.outer[2] - self.outer[0]
 
-    def draw(self, canvas, router, left, bottom, mirror=False, source=None):
+    def draw(self, canvas, router, left, bottom, mirror=False, source_side=None):
         shift = -self.outer[0]
         ox = left + shift if not mirror else left + self.outer_width - shift
         canvas.at(ox, bottom - self.outer[1], mirror)
@@ -281,8 +285,8 @@ class Well:
         for strip, x0 in zip(self.strips, self.positions):
             canvas.box(METAL1, x0 - TAP_SPACE - TAP, -1.0, x0 - TAP_SPACE, strip.top)
         self.bus = (canvas.point(x1, -1.0), canvas.point(x2, -0.4))
-        if source:
-            router.stub(canvas, self.positions[1] - TAP_SPACE - TAP / 2, -0.7, self.body, source, via=True)
+        if source_side:
+            router.stub(canvas, self.positions[1] - TAP_SPACE - TAP / 2, -0.7, self.body, source_side, via=True)
 
         # n-well ring on nbulay, its tap at vdd
         canvas.ring(NWELL, self.outer, self.hole)
@@ -432,29 +436,29 @@ def build():
     row_bottom = 0.0
 
     left = -middle / 2
-    upper.draw(canvas, router, left, row_bottom, source="up")
+    upper.draw(canvas, router, left, row_bottom, source_side="up")
     lower.draw(canvas, router, left + upper.outer_width + WELL_GAP, row_bottom)
     vsref_bus = lower.bus
 
     edge = -middle / 2 - WELL_GAP - first["P"].outer_width
-    first["P"].draw(canvas, router, edge, row_bottom, source="down")
+    first["P"].draw(canvas, router, edge, row_bottom, source_side="down")
     edge -= WELL_GAP + second["P"].outer_width
-    second["P"].draw(canvas, router, edge, row_bottom, source="down")
+    second["P"].draw(canvas, router, edge, row_bottom, source_side="down")
     core_left = edge
     edge = middle / 2 + WELL_GAP
-    first["N"].draw(canvas, router, edge, row_bottom, mirror=True, source="down")
+    first["N"].draw(canvas, router, edge, row_bottom, mirror=True, source_side="down")
     edge += first["N"].outer_width + WELL_GAP
-    second["N"].draw(canvas, router, edge, row_bottom, mirror=True, source="down")
+    second["N"].draw(canvas, router, edge, row_bottom, mirror=True, source_side="down")
     core_right = edge + second["N"].outer_width
 
     # channel tracks under the wells, then the sinks
     tracks = {}
-    y = row_bottom - 1.5
+    y = row_bottom - ROW_GAP
     for net in MIDDLE_TRACKS:
         tracks[net] = y
         y -= TRACK_PITCH
     sink = Sink()
-    sink_top = y - 1.0
+    sink_top = y + TRACK_PITCH - ROW_GAP
     sink_bottom = sink_top - sink.top - 1.0
     order = [None] + SINK_ORDER
     for index, drain in enumerate(order):
@@ -467,7 +471,7 @@ def build():
     canvas.box(METAL1, -sink_span, sink_bottom - 1.0, sink_span, sink_bottom - 0.4)
 
     # tracks over the wells
-    y = row_bottom + height + 1.5
+    y = row_bottom + height + ROW_GAP
     for net in TOP_TRACKS:
         tracks[net] = y
         y += TRACK_PITCH
