@@ -67,7 +67,7 @@ Checks
 
 ``make layout-check`` (``layout/check.sh rarray spice/rarray.spice``) runs the kit's KLayout deck with and without its extra rules, ``layout/rules.py``, Magic extraction and netgen. netgen does not drop shorted dummies, so the script leaves out every extracted device whose drain, gate and source share one net before it compares, as the sign-off's own comparison does. The last run gave no DRC error in either rule set, 532 extracted devices of which 136 are dummies, and "Circuits match uniquely" with no property error. ``signoff run signoff/rarray.toml --only drc,lvs,pex`` passes all three groups.
 
-``layout/rules.py GDS CELL`` measures two of the kit's rules itself. For LU.b it gives the largest distance from any point of n+ active outside n-well to the nearest p+ tap outside n-well, found by growing the taps with a 64-sided polygon inside a circle and bisecting the reach. For the wide-metal rules it gives the smallest space beside a line wider than the rule's width over a run above the rule's run, and prints ``inf`` where no such space lies within twice the bound (or the bound plus 2 um). It exits with 1 on a violation and with 2 on a missing file, an unreadable GDS or a missing cell.
+``layout/rules.py GDS CELL`` measures two of the kit's rules itself. For LU.b it gives the largest distance from any point of n+ active outside n-well to the nearest p+ tap outside n-well, found by growing the taps with a 64-sided polygon inside a circle and bisecting the reach. For the wide-metal rules it gives the smallest space beside a line wider than the rule's width over a run above the rule's run, and prints ``inf`` where no such space lies within the larger of twice the bound and the bound plus 2 um. It exits with 1 on a violation and with 2 on a missing file, an unreadable GDS or a missing cell. The kit's KLayout deck, run on two 0.5 um Metal2 lines 0.22 um apart over 5 um and on two 0.5 um Metal1 lines 0.2 um apart, reports neither M2.e nor M1.e, most likely because its check measures a layer against its own wide part with shielding on, as the first ``layout/rules.py`` did. It does report a wide and a narrow Metal2 line 0.22 um apart. ``layout/rules.py`` reports all three, and its tests hold the first two. The deck's LU.b flags only an n+ area that no grown tap touches at all, so on a 60 um n+ strip with one tap at its end it reports nothing, where ``layout/rules.py`` gives 61 um.
 
 ==========================  ================  ==========
 rule                        bound             rarray

@@ -74,6 +74,13 @@ class Latchup(RulesCase):
         self.assertEqual(code, 1)
         self.assertAlmostEqual(figures["LU.b"], 21.0, delta=0.03)
 
+    def test_far_end_of_a_long_strip_fails(self):
+        # the tie touches the strip's near end, but its far end is 30.5 um away
+        code, figures = self.run_rules(self.draw([(ACTIV, 0, 0, 30, 1), (ACTIV, 30.5, 0, 31.5, 1),
+                                                  (PSD, 30.3, -0.2, 31.7, 1.2)]))
+        self.assertEqual(code, 1)
+        self.assertAlmostEqual(figures["LU.b"], 30.5, delta=0.05)
+
     def test_nwell_active_needs_no_tie(self):
         code, figures = self.run_rules(self.draw([(ACTIV, 0, 0, 1, 1), (NWELL, -1, -1, 2, 2)]))
         self.assertEqual(code, 0)
@@ -105,6 +112,16 @@ class WideMetal(RulesCase):
                 code, figures = self.run_rules(self.draw(pair(metal, width, run, least - 0.01)))
                 self.assertEqual(code, 1)
                 self.assertAlmostEqual(figures[name], least - 0.01, places=3)
+
+    def test_two_wide_lines_fail(self):
+        # the kit's deck shields this pair and reports nothing
+        for metal, least in (("M1", 0.22), ("M2", 0.24)):
+            with self.subTest(metal=metal):
+                layer = LAYERS[metal]
+                space = least - 0.02
+                code, figures = self.run_rules(self.draw([(layer, 0, 0, 0.5, 5), (layer, 0.5 + space, 0, 1.0 + space, 5)]))
+                self.assertEqual(code, 1)
+                self.assertAlmostEqual(figures[f"{metal}.e"], space, places=3)
 
     def test_short_run_is_not_counted(self):
         code, figures = self.run_rules(self.draw(pair("M2", 0.5, 0.9, 0.21)))
