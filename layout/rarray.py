@@ -69,7 +69,6 @@ class Canvas:
     def at(self, x, y, mirror=False):
         self.origin = (x, y)
         self.mirror = mirror
-        return self
 
     def point(self, x, y):
         ox, oy = self.origin
@@ -175,8 +174,8 @@ def draw_tap(canvas, x, y1, y2):
 def tie_dummy(canvas, strip, x0, y0):
     # every row of a dummy on one net, so it extracts as shorted fingers
     canvas.box(METAL1, x0 + 0.2, y0 + strip.row_metal(0)[0], x0 + 0.7, y0 + strip.row_metal(-1)[1])
-    top1, top2 = strip.row_metal(-1)
-    canvas.box(METAL1, x0, y0 + strip.bar_contacts[0] - 0.05, x0 + strip.bar[1], y0 + top2)
+    _, top = strip.row_metal(-1)
+    canvas.box(METAL1, x0, y0 + strip.bar_contacts[0] - 0.05, x0 + strip.bar[1], y0 + top)
     bottom1, bottom2 = strip.row_metal(0)
     canvas.box(METAL1, x0 - TAP_SPACE - TAP, y0 + bottom1, x0 + 0.7, y0 + bottom2)
 
