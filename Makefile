@@ -1,7 +1,8 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff nodeset pwell ota crossings
+.PHONY: setup results test unit signoff nodeset pwell layout layout-check layout-picture ota crossings
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -21,10 +22,13 @@ results: setup
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: setup
+signoff: setup layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/lpf.toml
+	@status=0; \
+	signoff run signoff/rarray.toml || status=1; \
+	signoff run signoff/lpf.toml || status=1; \
+	exit $$status
 
 test: unit signoff
 
@@ -32,7 +36,17 @@ nodeset: setup
 	$(PYTHON) benches/nodeset.py
 
 pwell: setup
-	layout/pwell_check.sh
+	layout/check.sh pwell_nmos
+
+# the resistor-cell core, then its drc, lvs and own rule measures
+layout: setup
+	$(LAYOUT_PYTHON) layout/rarray.py build/layout/rarray.gds
+
+layout-check: setup
+	layout/check.sh rarray spice/rarray.spice
+
+layout-picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/rarray.gds doc/rarray_layout.png
 
 # the ota alone with model loads, loop and dc benches at the five corners
 ota: setup

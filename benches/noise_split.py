@@ -27,6 +27,8 @@ GROUPS = [
     ("cells", re.compile(r"\.xcore\.xr")),
     ("sink_devices", re.compile(r"\.xcore\.xk\w*\.xm1\.")),
     ("sink_degeneration", re.compile(r"\.xcore\.xk\w*\.xr\d")),
+    # the extracted core's devices are renumbered, so they are only known as the core's
+    ("core_extracted", re.compile(r"\.xcore\.")),
     ("ota1_pair", re.compile(r"\.xota1\.xmp[12]\.")),
     ("ota1_rest", re.compile(r"\.xota1\.")),
     ("ota2_pair", re.compile(r"\.xota2\.xmp[12]\.")),
