@@ -54,6 +54,7 @@ cw17 IL2 VSS 50f
 cw18 IB1 VSS 50f
 cw19 IB2 VSS 50f
 cw20 PB VSS 50f
+cw21 IREF VSS 50f
 
 .ends lpfbody
 
