@@ -24,12 +24,12 @@ First review
      - The cell levels ignored n and the body effect, so the triode device saturates at the resting drop and THD is near -29 dB.
      - high
      - Levels from the gm/ID tables with n, U0 between the region edges, cells in isolated p-wells with the body on the source.
-     - ``thd`` at tt: -42.9 dB at -40 C (open), -54.0 dB at 85 C. Level table in ``doc/design.rst``.
+     - ``thd`` at tt: -47.0 dB at -40 C (met), -60.9 dB at 85 C, with thirteen-finger cells. Level table in ``doc/design.rst``.
    * - R3
      - At ss, -40 C and 3.0 V, VG needs more than 3.0 V.
      - high
      - Isolated p-wells, VSREF from a follower that falls where VT rises, levels set at that corner.
-     - ``drift`` at ss: VG 2.675 V at -40 C and 3.0 V, 0.225 V below VDD - 0.1 V. The crossings run is not done yet.
+     - ``drift`` at ss: VG 2.853 V at -40 C and 3.0 V, 0.047 V below VDD - 0.1 V, and 0.026 V below it at 85 C. The crossings run is not done yet.
    * - R4
      - The noise budget was mis-added and fails at the hot corner.
      - high
@@ -59,7 +59,7 @@ First review
      - The worst linearity point (ff, cap bcs, -40 C) ran in no bench.
      - medium
      - THD rows at -40 C and 85 C at every corner; ff with cap bcs at -40 C in the crossings.
-     - ``thd`` runs at both temperatures at every corner in the sign-off run: -39.9 dB at ff and -40 C is the worst, and every corner misses at -40 C (open). The crossings run is not done yet.
+     - ``thd`` at -40 C with thirteen-finger cells: -44.1 dB at ff (the worst) and -44.7 dB at sf (open), met at tt, ss and fs. The row is out of reach at ff by about 50 mV of VG room at ss, -40 C (``doc/design.rst``, section Linearity revision). The crossings run is not done yet.
    * - R10
      - A stack sized like one cell device needs 1.5 ms to charge the triode gates.
      - medium

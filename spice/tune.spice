@@ -18,8 +18,8 @@ xms vg tb d vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 .subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB VG VCM VSREF RT NSG IL1 IL2 VDD VSS
 
-* dac offset current, 1.15 times the reference
-xmi0 VG PB VDD VDD sg13_hv_pmos w=11.5u l=10u ng=2 ad=1.96p as=3.91p pd=12.43u ps=24.86u
+* dac offset current, 1.36 times the reference, for the longer cells
+xmi0 VG PB VDD VDD sg13_hv_pmos w=13.6u l=10u ng=2 ad=2.31p as=4.62p pd=14.53u ps=29.06u
 
 * bit 0
 xu0a d0 PB VDD dacunit
