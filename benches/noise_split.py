@@ -25,7 +25,7 @@ SOURCE_ENDING = re.compile(
 GROUPS = [
     ("replica", re.compile(r"\.xcore\.x(st|sb|rc)")),
     ("cells", re.compile(r"\.xcore\.xr")),
-    ("sink_devices", re.compile(r"\.xcore\.xk\w*\.xm1\.")),
+    ("sink_devices", re.compile(r"\.xcore\.xk\w*\.xm\d+\.")),
     ("sink_degeneration", re.compile(r"\.xcore\.xk\w*\.xr\d")),
     ("ota1_pair", re.compile(r"\.xota1\.xmp[12]\.")),
     ("ota1_rest", re.compile(r"\.xota1\.")),

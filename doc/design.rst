@@ -82,39 +82,81 @@ measured (``supply --corner tt``)                          58.2 uA
 
 The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan.
 
-Noise at ff, 85 C, cap bcs, code held
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Noise
+~~~~~
 
-The noise bench at the ff corner (85 C, 3.6 V, passives bcs, code 3 trimmed at 27 C and 3.3 V) gives 48.4 uVrms input-referred from 10 Hz to 2 kHz against the limit of 40 uVrms. ``benches/noise_split.py`` splits it by block from the same run:
+The noise bench gives input-referred noise from 10 Hz to 2 kHz by ``.noise``, with the code trimmed at 27 C and 3.3 V and then held, at both ends of the temperature range. ``benches/noise_split.py`` splits each run by block. The worst case is sf at -40 C (3.0 V, passives bcs), where the budget is set. The table gives the noise power there in uV2 from ``noise --corner sf``, for the first circuit and for the present netlist.
 
-==========================  ===============  ==============
-source                      share of power   uVrms
-==========================  ===============  ==============
-sink devices (20/10)        40.8 %           30.9
-sink degeneration           23.2 %           23.3
-signal cells                22.7 %           23.0
-OTA1 input pair             9.3 %            14.7
-OTA1 other devices          2.5 %            7.7
-OTA2 input pair             1.2 %            5.4
-OTA2 other devices          0.3 %            2.8
-==========================  ===============  ==============
+=====================================  ==============  ===========  ===========
+block                                  first circuit   budget       present
+=====================================  ==============  ===========  ===========
+OTA1 input pair                        1169            200          371
+sinks, devices                         284                          147
+sinks, degeneration                    655                          541
+sinks together                         939             500          688
+signal cells                           724             500          722
+OTA1 other devices and OTA2            386             300          291
+**total**                              **3217**        **1600**     **2071**
+**rms**                                **56.7 uV**     **40 uV**    **45.5 uV**
+=====================================  ==============  ===========  ===========
 
-About 46 percent of the sink devices' own noise is flicker noise and the rest thermal. At tt the same bench gives 45.1 uVrms, and the whole sign-off run gives 43.4 (fs) to 56.7 uVrms (sf, -40 C, passives bcs), with 50.6 uVrms at ss, so both cold corners are worse than the budget's hot corner. At ff the budget does not close by 8.4 uVrms (21 percent), which is 32 percent of the noise power. Halving the sinks' noise would need about twice their degeneration drop, which the slow, cold corner cannot give, since the summing node there already sits 0.16 V above VSREF and the cells' lower region edge has only 0.09 V left. The present sizes are kept as the balance between the noise row and the THD row at -40 C, and the noise row stands open.
+The present sizes are: OTA1's input pair 2560/5 (12800 um2 each, in its own block ``ota1``), OTA2's 1570/3.7 (5800 um2), each sink unit a 40/20 device (800 um2) over twelve 4/10 triode fingers (1/30, 480 um2, the same ratio and drop as before) and each CMFB input device two 0.5/10 in series. Over the corners the present netlist gives:
+
+======  ==================================  ==================================
+corner  -40 C                               85 C
+======  ==================================  ==================================
+tt      38.5 uVrms (cells 598, sinks 601)   36.7 uVrms (cells 493, sinks 611)
+ss      39.8 uVrms (cells 521, sinks 444)   39.2 uVrms (cells 442, sinks 469)
+ff      42.5 uVrms (cells 660, sinks 978)   39.5 uVrms (cells 530, sinks 860)
+sf      45.5 uVrms (cells 722, sinks 688)   42.0 uVrms (cells 562, sinks 659)
+fs      38.2 uVrms (cells 519, sinks 501)   36.6 uVrms (cells 438, sinks 513)
+======  ==================================  ==================================
+
+Runs: ``noise --corner C`` at each corner. The row is missed at sf at both temperatures and at ff at -40 C, and stays open.
+
+OTA1's pair did not fall as far as its area grew, because its noise and offset reach the output about twice as strongly at sf as at tt. The sensitivity bench at sf gives 21.7 from OTA1's input (10.4 at tt). At sf and ss, -40 C, the sink master, fed from the replica cell below the summing nodes, carries more than the signal cells can give, so the sink units leave saturation and the six units on a first summing node conduct more than its three cells. What is left of the pair's noise is then thermal, and area does not reduce it. The sinks' own floor is thermal noise of the degeneration, about 4kT I/Vr, and a larger drop Vr raises the summing nodes at ss, -40 C, where the trim then runs out of code. At ff, -40 C the sink devices' flicker noise is the larger part (503 uV2 of 978).
+
+The attempts below were run on copies of the netlist (``noise --corner sf --at temp=-40``). Except where a row says otherwise, each sizing applies to both OTAs.
+
+=======================================================  ==========  ==============================================================
+change from the first circuit                            sf, -40 C   result
+=======================================================  ==========  ==============================================================
+input pair 640/9                                         51.8 uV     pair 569, OTA1 other devices 330 (moderate inversion)
+input pair 1570/3.7                                      49.2 uV     pair 457
+and sinks 40/20 over twelve 4/10                         46.4 uV     sinks 689
+and twelve 3/10 (1/40)                                   45.2 uV     not kept: code 31 at ss, summing node 0.404 V at ss, -40 C
+input pair 2560/5, sinks 40/20 over twelve 4/10          45.4 uV     pm_cm_int1 55.2 deg at sf until the CMFB change
+and sink device 80/10 or 160/10                          46.6 uV     not kept, 46.3 uV for 160/10
+and 160/10 over twelve 5/10 (1/24)                       45.6 uV     not kept: OTA1 pair 207, but sinks 962
+and sink device 80/20, twelve 4/10 or 4.5/10             46.0 uV     not kept, 45.6 uV for 4.5/10
+and twelve 3.5/10 (1/35)                                 44.8 uV     not kept: code 29 at ss and 19 mV less cell drop at ss, -40 C
+and first-stage loads 10/80                              44.0 uV     not kept: pm_cm_int1 44.1 deg at sf
+and cell devices twenty 7.6/10 (same W/L, 4 times area)  40.3 uV     cells 364, run to size the cells' lever only
+present netlist, OTA2's pair 1570/3.7                    45.5 uV     pm_dm_int2 62.6 deg at ff against 55.3 with the larger pair
+=======================================================  ==========  ==============================================================
+
+The cells' own area is the lever that is left. Four times the area of each cell device at the same W/L halves the cells' share (722 to 364 uV2) and brings sf, -40 C to 40.3 uVrms, which the cell block's layout and VG start-up charge must then carry.
 
 Output offset
 ~~~~~~~~~~~~~
 
-The sensitivity bench (``sensitivity --corner tt``) inserts test sources between the OTAs and the network of the filter's body (``lpfbody``, the same subcircuit that ``lpf`` uses) and gives the true gains to the differential output: 10.6 from OTA1's input offset (about 10 in the architecture), 3.5 from OTA2's (about 5 in the architecture), and 0.328 mV per nA of error current at either summing node. The device sigmas come from the kit's mismatch model (sigma VT = 7 mV um / sqrt(WL) for sg13_hv_nmos and 4.5 mV um / sqrt(WL) for sg13_hv_pmos, and 0.5 percent um / sqrt(WL) of mobility for the NMOS).
+The sensitivity bench inserts test sources between the OTAs and the network of the filter's body (``lpfbody``, the same subcircuit that ``lpf`` uses) and gives the true gains to the differential output. On the present netlist these are 10.4 from OTA1's input offset, 3.5 from OTA2's and 0.328 mV per nA of error current at either summing node at tt (``sensitivity --corner tt``), and 21.7, 7.2 and 0.368 mV per nA at sf, -40 C (``sensitivity --corner sf``). The architecture assumed about 10 and 5. The device sigmas come from the kit's mismatch model (sigma VT = 7 mV um / sqrt(WL) for sg13_hv_nmos and 4.5 mV um / sqrt(WL) for sg13_hv_pmos, and 0.5 percent um / sqrt(WL) of mobility for the NMOS).
 
-===============================================================  ==========
-source                                                           sigma
-===============================================================  ==========
-OTA1, 0.23 mV at its input                                       2.4 mV
-OTA2, 0.23 mV at its input                                       0.8 mV
-cells, 16 devices of 380 um2, VT and mobility                    1.7 mV
-sinks, 16 units of 20/10 with about 100 kOhm of degeneration           5.7 mV
-**sum of squares**                                               **6.5 mV**
-measured, 30 samples (``offset --corner tt``)                    6.6 mV
-===============================================================  ==========
+===============================================================  ===================  ===================
+source                                                           tt, first circuit    sf, present
+===============================================================  ===================  ===================
+OTA1 input offset (0.23 mV, now 0.145 mV)                        2.4 mV               3.2 mV
+OTA2 input offset (0.23 mV, now 0.157 mV)                        0.8 mV               1.1 mV
+cells, 16 devices of 380 um2, VT and mobility                    1.7 mV               about 1.9 mV
+sinks, 16 units                                                  5.7 mV               1.7 mV
+**sum of squares**                                               **6.5 mV**           **4.2 mV**
+measured, 30 samples (``offset --corner C --samples 30``)        6.6 mV               4.61 mV
+===============================================================  ===================  ===================
 
-A cell device's VT error moves its current by K U0 (triode device) or K (U0 - VT)/n (diode device), 1.8 g in all for one cell side at tt, which puts a cell side at 1.5 sigma VT at the output. A sink unit carries about 2.5 uA with 0.27 V across its degeneration at tt (from the operating point in ``benches/nodeset.inc``). Its current moves by its device's VT error over about 100 kOhm of degeneration and 14 kOhm of 1/gm, 4.3 nA for 0.5 mV, so the sinks are the largest share, against 4 mV in the architecture. The row is met at tt with 1.4 mV to spare. It is not yet run at the other corners, where the sinks' smaller degeneration drop at ss and -40 C raises their share.
+A cell device's VT error moves its current by K U0 (triode device) or K (U0 - VT)/n (diode device), 1.8 g in all for one cell side at tt, which puts a cell side at 1.5 sigma VT at the output. The sf entry scales the tt figure by the summing-node gain.
+
+An OTA's input offset is now mostly its first-stage loads. The two 400 um2 load stacks differ by 0.49 mV sigma, which the ratio of load to pair transconductance (14.7 to 54 uS at sf) brings to 0.13 mV at the input, against 0.056 mV from OTA1's 12800 um2 pair and 0.083 mV from OTA2's 5800 um2 pair. The gain from OTA1's input doubles at sf for the reason given under Noise.
+
+A sink unit's VT error was estimated at tt from about 100 kOhm of degeneration and 14 kOhm of 1/gm (4.3 nA for 0.5 mV). At sf the units are out of saturation, and a copy of the netlist with 1 mV added on one unit's gate moved the output by 1.24 mV on the first circuit and 1.36 mV on the present one. The present unit's 800 um2 device has 0.25 mV sigma VT (0.34 mV at the output), and its twelve 40 um2 triode fingers add about 0.03 percent of current error (0.26 mV at the output), so the 16 units give 1.7 mV.
+
+The first circuit's sign-off run gave 9.14 mV at sf, -40 C, 3.0 V. Its sources by the same estimate add only to 6.8 mV (OTA1 5.4, OTA2 1.8, cells 1.9, sinks 3.2 mV), so about 6 mV of that run is not accounted for by these entries. The present netlist measures 4.61 mV against its estimate of 4.2 mV.

@@ -19,7 +19,7 @@ First review
      - A resistive split from both summing nodes to one sink is AC ground for differential signals, so OTA1's noise and offset reach the input with a gain near 30.
      - high
      - One degenerated NMOS sink per summing node, 16 units in all, mirrored from a master fed with the replica current.
-     - ``sensitivity`` at tt: OTA1 offset gain 10.6. ``noise`` at tt 45.1 uVrms (open), ``offset`` at tt 6.6 mV sigma (met).
+     - ``sensitivity``: OTA1 offset gain 10.4 at tt, 21.7 at sf. ``noise`` at tt 38.5 uVrms, at sf 45.5 uVrms (open). ``offset``: 6.6 mV sigma at tt (first circuit), 4.61 mV sigma at sf (met).
    * - R2
      - The cell levels ignored n and the body effect, so the triode device saturates at the resting drop and THD is near -29 dB.
      - high
@@ -34,12 +34,12 @@ First review
      - The noise budget was mis-added and fails at the hot corner.
      - high
      - Budget at ff, 85 C, cap bcs with the code held; C2 = 2 C1 with equal cells; R = 330 kOhm.
-     - ``noise`` at ff: 48.4 uVrms against 40, and 43.4 to 56.7 uVrms (sf) over the five corners in the sign-off run (open). The sinks are 64 percent of the noise power at ff.
+     - ``noise`` at each corner on the present netlist: 36.6 uVrms (fs, 85 C) to 45.5 uVrms (sf, -40 C), missed at sf and at ff, -40 C (open). The first circuit gave 43.4 to 56.7 uVrms in the sign-off run.
    * - R5
      - A cell conducts about 3.3 g from its summing node, so OTA1's noise and offset gain is about 10.
      - medium
-     - OTA1 input pair of 960 um2 per device (640/1.5) in weak inversion.
-     - ``sensitivity`` at tt: gain 10.6 for OTA1, 3.5 for OTA2. ``noise`` at ff: OTA1 pair 9.3 percent of the noise power.
+     - OTA1 input pair of 12800 um2 per device (2560/5) in weak inversion, OTA2's of 5800 um2 (1570/3.7).
+     - ``sensitivity``: gain 10.4 for OTA1 and 3.5 for OTA2 at tt, 21.7 and 7.2 at sf. ``noise`` at sf, -40 C: OTA1 pair 371 of 2071 uV2.
    * - R6
      - One 0.37/10 cell device gives 27 mV of output offset.
      - high
@@ -97,12 +97,12 @@ Second review
      - Offset runs only at tt, while the sinks match worst at ss and -40 C.
      - medium
      - None yet. The 30 samples took 268 s at tt, so four more corners would add about 18 minutes to every CI run.
-     - ``offset`` at tt only (open, listed as ``offset_every_corner``).
+     - ``offset`` at tt only in CI (open, listed as ``offset_every_corner``). Run by hand at sf on the present netlist: 4.61 mV sigma over 30 samples (met).
    * - C4
      - Breaking the loop at the OTA outputs leaves the CMFB loop closed inside the OTA.
      - high
      - The common-mode probe sits between the sense tap (CMS) and the CMFB amplifier's input (CMI), which keeps its gate load. The output break serves the differential loop only.
-     - ``stability`` at tt: pm_cm_int1 60.2 deg, pm_cm_int2 66.2 deg. Over the five corners in the sign-off run: pm_cm_int1 at least 56.3 deg (sf), pm_cm_int2 at least 60.7 deg (sf), both met with little room.
+     - ``stability`` at tt: pm_cm_int1 65.1 deg, pm_cm_int2 69.2 deg. Over the five corners on the present netlist: pm_cm_int1 at least 62.3 deg (sf), pm_cm_int2 at least 63.8 deg (sf) (met).
    * - C5
      - The trim row tries each process corner with one capacitor end only.
      - medium

@@ -4,6 +4,7 @@
 .include tune.spice
 .include rarray.spice
 .include ota.spice
+.include ota1.spice
 
 * the filter's body, with each ota's inputs (x), outputs (y) and cmfb input (cmi) on ports of their own
 * lpf joins them to the network; the stability and sensitivity benches put probes between them
@@ -15,7 +16,7 @@ xtune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF PB VG VCM VSREF RT NSG IL1 IL2 VDD VSS 
 xcore INP INN S1P S1N V1P V1N S2P S2N OUTP OUTN VG VCM VSREF RT NSG VDD VSS rarray
 
 * first integrator, lossy through rq
-xota1 X1P X1N Y1P Y1N VCM CMS1 CMI1 IB1 IL1 VDD VSS ota
+xota1 X1P X1N Y1P Y1N VCM CMS1 CMI1 IB1 IL1 VDD VSS ota1
 * 170 pF, top plate on the summing node
 xc1p S1P V1N cap_cmim w=336.6u l=336.6u
 xc1n S1N V1P cap_cmim w=336.6u l=336.6u

@@ -10,10 +10,11 @@ xmpt tail IBIAS VDD VDD sg13_hv_pmos w=24u l=10u ng=12 as=9.6p ad=9.6p ps=57.6u 
 xmpc ctail IBIAS VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * input pair
-* 960 um2 each for offset and flicker noise, short and wide so 1.5 uA sits in weak inversion
+* 5800 um2 each against flicker noise and offset, and no larger, because its capacitance costs this loop's phase margin at ff
+* w/l near 400 keeps 1.5 uA in weak inversion
 * the body on VDD lifts the tail node, which keeps the pair saturated at VSREF = 0.3 V
-xmp1 firstp INP tail VDD sg13_hv_pmos w=640u l=1.5u ng=64 as=256p ad=256p ps=1331u pd=1331u
-xmp2 firstn INN tail VDD sg13_hv_pmos w=640u l=1.5u ng=64 as=256p ad=256p ps=1331u pd=1331u
+xmp1 firstp INP tail VDD sg13_hv_pmos w=1570u l=3.7u ng=157 as=628p ad=628p ps=3266u pd=3266u
+xmp2 firstn INN tail VDD sg13_hv_pmos w=1570u l=3.7u ng=157 as=628p ad=628p ps=3266u pd=3266u
 
 * first-stage loads
 * four in series make a 10u/40u device, gm/id near 5 and 400 um2, which keeps their flicker noise below the pair's
@@ -27,9 +28,11 @@ xmn4c load4b cmfb load4c VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u
 xmn4d load4c cmfb VSS VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
 
 * cmfb error amplifier
-* long narrow pair keeps the common-mode loop gain low, clear of the diode pole
-xmc1 cmfb CMI ctail ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xmc2 cmref VCM ctail ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* two 0.5/10 in series halve the pair's w/l, which keeps the common-mode loop gain low, clear of the diode pole
+xmc1a cmfb CMI cmid1 ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmc1b cmid1 CMI ctail ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmc2a cmref VCM cmid2 ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmc2b cmid2 VCM ctail ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 * one finger of a load stack, so the loads carry twelve times the diode current
 xmd1a cmfb cmfb diode1a VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
 xmd1b diode1a cmfb diode1b VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u

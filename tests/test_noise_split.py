@@ -45,6 +45,19 @@ class KnownAnswer(unittest.TestCase):
         self.assertIn("n.xdut.xcore.xrcd.xf1.nsg13_hv_nmos", devices)
         self.assertEqual(shares(self.text)["replica"], 0.0)
 
+    def test_series_sink_devices_and_long_stacks(self):
+        text = "\n".join([
+            "inoise_total = 2.0e-06",
+            "inoise_total_n.xdut.xbody.xcore.xk1p1.xm1.nsg13_hv_nmos = 1.0e-06",
+            "inoise_total_n.xdut.xbody.xcore.xk1p1.xm2.nsg13_hv_nmos = 1.0e-06",
+            "inoise_total_n.xdut.xbody.xcore.xk1p1.xr1.nsg13_hv_nmos = 1.0e-06",
+            "inoise_total_n.xdut.xbody.xcore.xk1p1.xr12.nsg13_hv_nmos = 1.0e-06",
+        ])
+        result = shares(text)
+        self.assertAlmostEqual(result["sink_devices"], 50.0, places=6)
+        self.assertAlmostEqual(result["sink_degeneration"], 50.0, places=6)
+        self.assertEqual(result["other"], 0.0)
+
     def test_command_prints_percent(self):
         run = run_cli("noise_known.txt")
         self.assertEqual(run.returncode, 0, run.stderr)

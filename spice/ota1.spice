@@ -1,0 +1,69 @@
+* two-stage miller ota with resistive-sense cmfb, for the first integrator, with a larger input pair
+.subckt ota1 INP INN OUTP OUTN VCM CMS CMI IBIAS ILOAD VDD VSS
+
+* bias mirrors
+* four 2u/10u fingers at 0.25 uA each set the unit for the tail and cmfb mirrors
+xmpb IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=3.2p ad=3.2p ps=19.2u pd=19.2u
+* twelve units give the 3 uA tail
+xmpt tail IBIAS VDD VDD sg13_hv_pmos w=24u l=10u ng=12 as=9.6p ad=9.6p ps=57.6u pd=57.6u
+* one unit gives the 0.25 uA cmfb tail
+xmpc ctail IBIAS VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* input pair
+* 12800 um2 each against flicker noise and offset, which reach the output about 22 times larger at sf
+* w/l near 500 keeps 1.5 uA in weak inversion
+* the body on VDD lifts the tail node, which keeps the pair saturated at VSREF = 0.3 V
+xmp1 firstp INP tail VDD sg13_hv_pmos w=2560u l=5u ng=256 as=1024p ad=1024p ps=5325u pd=5325u
+xmp2 firstn INN tail VDD sg13_hv_pmos w=2560u l=5u ng=256 as=1024p ad=1024p ps=5325u pd=5325u
+
+* first-stage loads
+* four in series make a 10u/40u device, gm/id near 5 and 400 um2, which keeps their flicker noise below the pair's
+xmn3a firstp cmfb load3a VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn3b load3a cmfb load3b VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn3c load3b cmfb load3c VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn3d load3c cmfb VSS VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn4a firstn cmfb load4a VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn4b load4a cmfb load4b VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn4c load4b cmfb load4c VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn4d load4c cmfb VSS VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+
+* cmfb error amplifier
+* two 0.5/10 in series halve the pair's w/l, which keeps the common-mode loop gain low, clear of the diode pole
+xmc1a cmfb CMI cmid1 ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmc1b cmid1 CMI ctail ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmc2a cmref VCM cmid2 ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmc2b cmid2 VCM ctail ctail sg13_hv_pmos w=0.5u l=10u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* one finger of a load stack, so the loads carry twelve times the diode current
+xmd1a cmfb cmfb diode1a VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+xmd1b diode1a cmfb diode1b VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+xmd1c diode1b cmfb diode1c VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+xmd1d diode1c cmfb VSS VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+xmd2a cmref cmref diode2a VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+xmd2b diode2a cmref diode2b VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+xmd2c diode2b cmref diode2c VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+xmd2d diode2c cmref VSS VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p ps=2.5u pd=2.5u
+
+* output stage
+* weak inversion at the 1.5 uA floor for the most gm into the load capacitance
+xmn5 OUTP firstp VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+xmn6 OUTN firstn VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+* loads are eight times the iload diode, so the diode costs little supply current
+* L = 5u keeps the output resistance up at 20 uA
+xmpl ILOAD ILOAD VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1 as=1p ad=1p ps=5.8u pd=5.8u
+xmp5 OUTP ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=41.6u pd=41.6u
+xmp6 OUTN ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=41.6u pd=41.6u
+
+* miller compensation
+* 30 pF puts the unity-gain frequency well below the output pole set by 1.5 uA into 13 pF
+xcc1 OUTP zerop cap_cmim w=141u l=141u
+xcc2 OUTN zeron cap_cmim w=141u l=141u
+* about 1.3/gm of the output device puts a left-half-plane zero near the output pole
+xrz1 zerop firstp VSS rppd w=1u l=150u
+xrz2 zeron firstn VSS rppd w=1u l=150u
+
+* common-mode sense
+* about 2.2 MOhm each so the sense network does not load the 330 kOhm cells
+xrs1 OUTP CMS VSS rhigh w=0.5u l=67u b=9
+xrs2 OUTN CMS VSS rhigh w=0.5u l=67u b=9
+
+.ends ota1
