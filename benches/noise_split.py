@@ -25,7 +25,7 @@ SOURCE_ENDING = re.compile(
 GROUPS = [
     ("replica", re.compile(r"\.xcore\.x(st|sb|rc)")),
     ("cells", re.compile(r"\.xcore\.xr")),
-    ("sink_devices", re.compile(r"\.xcore\.xk\w*\.xm1\.")),
+    ("sink_devices", re.compile(r"\.xcore\.xk\w*\.xm\d+\.")),
     ("sink_degeneration", re.compile(r"\.xcore\.xk\w*\.xr\d")),
     # the extracted core's devices are renumbered, so they are only known as the core's
     ("core_extracted", re.compile(r"\.xcore\.")),
