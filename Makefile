@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff nodeset pwell layout layout-check layout-picture ota crossings
+.PHONY: setup results test unit signoff nodeset pwell layout layout-check layout-picture ota crossings shape
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -66,3 +66,7 @@ crossings: setup
 	done; \
 	benches/blocks/ota_loop.sh build/crossings/ota $(CROSSINGS) || status=1; \
 	exit $$status
+
+# the trimmed response against the ideal butterworth at the five corners; no row uses it, so ci does not run it
+shape: setup layout
+	signoff sim signoff/lpf.toml shape --corner tt,ss,ff,sf,fs -j 2

@@ -113,3 +113,63 @@ Second review
      - medium
      - The datasheet states that the current flows into INP and INN, its largest value over corners, codes and signal, and the largest source resistance.
      - Row ``input_current`` (project's own), from the inputs bench at code 31 over temperature and supply at every corner: 7.92 to 8.17 uA in the sign-off run (met).
+
+Review of the first circuit
+---------------------------
+
+The whole first circuit was read from a clean clone's sign-off run on its schematic and from extra runs of the THD bench and a response sweep. Results below are from the present netlist, with the drawn core extracted, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - D1
+     - THD is -39.9 dB at ff and -40 C, and every corner misses at -40 C. It is the cells' third harmonic at a window edge, because after trim dU = Ub - 2VT falls as 1/K and the fast, cold corner has the narrowest window.
+     - high
+     - FIXD1
+     - RUND1
+   * - D2
+     - Noise is 43 to 57 uVrms over the corners, and its split moves with the corner (sinks at tt, OTA1's pair at sf).
+     - high
+     - FIXD2
+     - RUND2
+   * - D3
+     - The schematic nets carry no estimated wire loads.
+     - medium
+     - 50 fF on every net between blocks, the capacitors' bottom plates (0.85 and 1.67 pF), and the drawn core's p-well junctions (the kit's dpwdnw at the drawn well sizes) in ``lpfbody``. The core itself is extracted. FIXD3
+     - RUND3
+   * - D4
+     - IDD at 58.2 of 60 uA and pm_cm_int1 at 56.3 of 55 deg leave no room for extraction.
+     - medium
+     - FIXD4
+     - RUND4
+   * - D5
+     - The response shape is checked by no bench, and its stopband comes back up to -44 to -48.5 dB.
+     - medium
+     - The shape bench prints the deviation from the ideal Butterworth up to twice the corner, the peaking and the highest stopband level at every corner. The stopband floor is the feedthrough above the OTAs' unity-gain frequencies. It would need more output-stage current, which the supply row does not allow, so no size was changed (``doc/design.rst``, section Response shape).
+     - RUND5
+   * - D6
+     - The in-deck trim search is a second copy of the trim rule, and no run compares it with the product procedure.
+     - medium
+     - The trim bench runs the in-deck search beside the 32-code table on the same chip and fails unless its pick and every gain it read agree with the table and with ``pearl_trim.trim``.
+     - RUND6
+   * - D7
+     - The trim bench takes 424 s a corner.
+     - medium
+     - The in-deck search steps by the measured gain slope (three AC analyses at tt instead of six), every trimmed bench skips straight to gmin stepping, and the trim bench runs its two capacitor ends in parallel.
+     - RUND7
+   * - D8
+     - The start-up bench holds the TRIM pins at their full level while VDD ramps.
+     - low
+     - The start-up bench drives each pin from VDD through 1 kOhm, as logic on the same supply would.
+     - RUND8
+   * - D9
+     - Offset at every corner gives 9.14 mV sigma at sf against 8 mV, and the run took 18 minutes on 8 cores.
+     - high
+     - FIXD9
+     - RUND9
