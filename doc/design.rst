@@ -128,9 +128,10 @@ input_current                  all      8.17 uA           7.74 uA          8.5 u
 noise, -40 C                   sf       56.7 uVrms        49.8 uVrms       40 uVrms
 pm_cm_int1                     sf       56.3 deg          55.3 deg         55 deg
 drift                          ss       1.787 kHz         1.555 kHz        1.40 kHz
+offset, 30 samples             tt       6.6 mV            6.4 mV           8 mV
 =============================  =======  ================  ===============  ======
 
-The ten-finger figures for idd, input_current and pm_cm_int1 are the earlier ones in this document and the sign-off run. Both noise figures are from ``noise --corner sf``, and both drift figures from ``drift --corner ss`` at 85 C and 3.0 V. The noise falls because the cells' flicker noise falls with their area and the sinks carry less current. The stability bench at tt (pm_cm_int1 60.0 degrees) and the start-up bench at ff (0.21 ms) meet their rows. The offset bench was not run after the revision. A cell device now has 494 um2 of gate instead of 380 um2, so the cells' share of the offset falls.
+The ten-finger figures for idd, input_current and pm_cm_int1 are the earlier ones in this document and the sign-off run. Both noise figures are from ``noise --corner sf``, and both drift figures from ``drift --corner ss`` at 85 C and 3.0 V. The noise falls because the cells' flicker noise falls with their area and the sinks carry less current. The stability bench at tt (pm_cm_int1 60.0 degrees) and the start-up bench at ff (0.21 ms) meet their rows. A cell device now has 494 um2 of gate instead of 380 um2, so the cells' share of the offset falls. The offset bench was run at tt only.
 
 Budgets
 -------

@@ -43,8 +43,8 @@ First review
    * - R6
      - One 0.37/10 cell device gives 27 mV of output offset.
      - high
-     - 380 um2 per cell device, ten 3.8/10 fingers in series with one gate.
-     - ``offset`` at tt: 6.6 mV sigma over 30 samples (met), cells 1.7 mV of it.
+     - 494 um2 per cell device, thirteen 3.8/10 fingers in series with one gate.
+     - ``offset`` at tt: 6.4 mV sigma over 30 samples (met). With ten fingers it was 6.6 mV, cells 1.7 mV of it.
    * - R7
      - With the body on VSS the upper stack device's VT is 0.19 V higher, and the corner rises more than 30 percent at -40 C.
      - high
@@ -63,8 +63,8 @@ First review
    * - R10
      - A stack sized like one cell device needs 1.5 ms to charge the triode gates.
      - medium
-     - Two cell devices in parallel on top of the stack, with the DAC's offset current of 1.15 uA.
-     - ``startup`` at tt: 0.20 ms (met).
+     - Two cell devices in parallel on top of the stack, with the DAC's offset current of 1.36 uA.
+     - ``startup`` at tt: 0.20 ms with ten-finger cells, and at ff 0.21 ms with thirteen (met).
    * - R11
      - The whole sign-off run sits at the 30-minute aim.
      - medium
