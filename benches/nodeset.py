@@ -21,6 +21,7 @@ CORNER_LIBS = [
     ("cornerMOShv.lib", "mos_tt"),
     ("cornerRES.lib", "res_typ"),
     ("cornerCAP.lib", "cap_typ"),
+    ("cornerDIO.lib", "dio_tt"),
 ]
 TOP_NETS = {"inp", "inn", "outp", "outn", "vcm", "iref"}
 
