@@ -306,7 +306,7 @@ Runs: ``shape --corner tt`` and ``shape --corner ff,ss,sf,fs``, schematic. The r
 Estimated wire loads
 --------------------
 
-Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A net between blocks is taken as 500 um of Metal2 at 0.1 fF/um (area and fringe from the kit's Magic extraction rules, 18 aF/um2 and 35 aF/um per edge, with as much again for coupling), which gives 50 fF on each of them in ``lpfbody``. The integrating capacitors' bottom plates on Metal5 add 7.1 aF/um2 and 27.5 aF/um to substrate, which the kit's cap_cmim model leaves out: 0.85 pF on each OTA1 output and 1.67 pF on each filter output. Nets inside the blocks are not loaded yet, and that stands in the pending list.
+Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A net between blocks is taken as 500 um of Metal2 at 0.1 fF/um (area and fringe from the kit's Magic extraction rules, 18 aF/um2 and 35 aF/um per edge, with as much again for coupling), which gives 50 fF on each of them in ``lpfbody``. The integrating capacitors' bottom plates on Metal5 add 7.1 aF/um2 and 27.5 aF/um to substrate, which the kit's cap_cmim model leaves out: 0.85 pF on each OTA1 output and 1.67 pF on each filter output. Every net inside the OTAs and the tuning block carries 20 fF (200 um at the same 0.1 fF/um), and the Miller capacitors' bottom plates add 0.16 pF each. The inner nodes of a series stack of fingers are shared diffusion, not wires, and carry none. The drawn core loses its estimated loads, because its extracted netlist carries its own wiring.
 
 Bench run time
 --------------

@@ -66,4 +66,32 @@ xrz2 zeron firstn VSS rppd w=1u l=150u
 xrs1 OUTP CMS VSS rhigh w=0.5u l=67u b=9
 xrs2 OUTN CMS VSS rhigh w=0.5u l=67u b=9
 
+* miller capacitors' bottom plates on metal5, 7.1 aF/um2 and 27.5 aF/um to substrate
+cbz1 zerop VSS 0.16p
+cbz2 zeron VSS 0.16p
+
+* estimated wires inside the block, 200 um at 0.1 fF/um each
+cw1 tail VSS 20f
+cw2 ctail VSS 20f
+cw3 firstp VSS 20f
+cw4 firstn VSS 20f
+cw5 cmfb VSS 20f
+cw6 load3a VSS 20f
+cw7 load3b VSS 20f
+cw8 load3c VSS 20f
+cw9 load4a VSS 20f
+cw10 load4b VSS 20f
+cw11 load4c VSS 20f
+cw12 cmid1 VSS 20f
+cw13 cmref VSS 20f
+cw14 cmid2 VSS 20f
+cw15 diode1a VSS 20f
+cw16 diode1b VSS 20f
+cw17 diode1c VSS 20f
+cw18 diode2a VSS 20f
+cw19 diode2b VSS 20f
+cw20 diode2c VSS 20f
+cw21 zerop VSS 20f
+cw22 zeron VSS 20f
+
 .ends ota1

@@ -127,4 +127,29 @@ xml2a IL2 nd VSS VSS sg13_hv_nmos w=2.5u l=10u ng=1 ad=0.85p as=0.85p pd=5.68u p
 xmf1 IL1 NB VSS VSS sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmf2 IL2 NB VSS VSS sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* estimated wires inside the block, 200 um at 0.1 fF/um each
+cw1 d0 VSS 20f
+cw2 d1 VSS 20f
+cw3 d2 VSS 20f
+cw4 d3 VSS 20f
+cw5 d4 VSS 20f
+cw6 ra1 VSS 20f
+cw7 ra2 VSS 20f
+cw8 ra3 VSS 20f
+cw9 ra4 VSS 20f
+cw10 ra5 VSS 20f
+cw11 ra6 VSS 20f
+cw12 ra7 VSS 20f
+cw13 ra8 VSS 20f
+cw14 va VSS 20f
+cw15 rb1 VSS 20f
+cw16 rb2 VSS 20f
+cw17 rb3 VSS 20f
+cw18 rb4 VSS 20f
+cw19 fx VSS 20f
+cw20 ad VSS 20f
+cw21 at VSS 20f
+cw22 VPR VSS 20f
+cw23 nd VSS 20f
+
 .ends tune
