@@ -32,7 +32,7 @@ Isolated p-well
 Core layout
 -----------
 
-``layout/rarray.py`` draws the resistor-cell core ``rarray`` into ``build/layout/rarray.gds`` (``make layout``). Every size sits in a constant at the top of the script: finger width, length and count of the cell devices, the replica cell's finger width, and the sink unit's device and degeneration. A finger count, width or length can change there alone, and the same script still drew a core free of DRC errors that matched a schematic with 12 cell fingers of 4.2 um, ng=3 sink devices and four 2.5 um degeneration fingers.
+``layout/rarray.py`` draws the resistor-cell core ``rarray`` into ``build/layout/rarray.gds`` (``make layout``). Every size sits in a constant at the top of the script: finger width, length and count of the cell devices, the replica cell's finger width, and the sink unit's device and degeneration. A finger count, width or length can change there alone, and the same script still drew a core free of DRC errors that matched a schematic with 12 cell fingers of 4.2 um, two 30/10 ng=3 sink devices in series and ten 2.5 um degeneration fingers.
 
 Each series device is one vertical active strip with its gates across it and no contact between them, so it extracts as the schematic's chain of fingers. The source contacts are at the bottom, the drain contacts at the top, and a poly bar along the right side joins the gates. A p+ body tap runs beside every strip, so every device in a well sees the same neighbours. The gate-to-gate gap is 0.38 um everywhere, because a dummy needs a contact in each gap to be a shorted dummy, and the dummies keep the drawn devices' gate pitch that way.
 
@@ -47,7 +47,7 @@ VCM         dummy, st1, st2, dummy
 VSREF       dummy, sb1 to sb3, replica cell diode, replica cell triode, sb4 to sb6, dummy
 ==========  ====================================================================
 
-The VCM and VSREF wells sit side by side in the middle. The lower row holds the seventeen sink units with a dummy unit at each end, the master in the middle and the order S1P, S1N, S2P, S2N, S1P, S1N, S1P, S1N from each end inwards, so the units of every summing node share the master's centroid. A unit is its sink device above its degeneration, folded into three columns of two fingers, with a substrate tap strip along its left side.
+The VCM and VSREF wells sit side by side in the middle. The lower row holds the seventeen sink units with a dummy unit at each end, the master in the middle and the order S1P, S1N, S2P, S2N, S1P, S1N, S1P, S1N from each end inwards, so the units of every summing node share the master's centroid. A unit holds its two 40/10 sink devices in one active strip of eight gates, 10 um wide, with a contact row in every gap. The row between the two devices is their common node m1, and so is every second row from it, so the lower device's other rows are its source n1 and the upper device's are the drain. Metal2 lines join the rows of each node at the strip's side. The degeneration lies below, folded into two columns of six 4/10 fingers, and a substrate tap strip runs along the unit's left side.
 
 Metal1 carries the device connections and each well's source bus. Metal2 stubs run vertically to Metal3 tracks: drains and triode gates to the tracks over the upper row, and well sources, ring taps, sink drains and sink gates to the tracks between the rows. Every port is labelled in the top cell.
 
@@ -60,12 +60,23 @@ VSREF                                   Metal1   source bus of the VSREF well
 VSS                                     Metal1   tap bus under the sinks
 ======================================  =======  ===========================
 
-The core measures 291.3 um by 177.3 um (51,636 um2). ``doc/rarray_layout.png`` is drawn by ``layout/picture.py`` (``make layout-picture``).
+The core measures 291.3 um by 312.2 um (90,947 um2). The sink row is 147 um tall and the well row 141 um, and the well row sets the width. The six isolated p-wells have these outer sizes on nBuLay.
+
+==========  ========  =========
+well        width     height
+==========  ========  =========
+S2P, S2N    30.74 um  141.04 um
+S1P, S1N    56.34 um  141.04 um
+VCM         30.74 um  141.04 um
+VSREF       65.34 um  141.04 um
+==========  ========  =========
+
+``doc/rarray_layout.png`` is drawn by ``layout/picture.py`` (``make layout-picture``).
 
 Checks
 ~~~~~~
 
-``make layout-check`` (``layout/check.sh rarray spice/rarray.spice``) runs the kit's KLayout deck with and without its extra rules, ``layout/rules.py``, Magic extraction and netgen. netgen does not drop shorted dummies, so the script leaves out every extracted device whose drain, gate and source share one net before it compares, as the sign-off's own comparison does. The last run gave no DRC error in either rule set, 532 extracted devices of which 136 are dummies, and "Circuits match uniquely" with no property error. ``signoff run signoff/rarray.toml --only drc,lvs,pex`` passes all three groups.
+``make layout-check`` (``layout/check.sh rarray spice/rarray.spice``) runs the kit's KLayout deck with and without its extra rules, ``layout/rules.py``, Magic extraction and netgen. netgen does not drop shorted dummies, so the script leaves out every extracted device whose drain, gate and source share one net before it compares, as the sign-off's own comparison does. The last run gave no DRC error in either rule set, 874 extracted devices of which 196 are dummies, and "Circuits match uniquely" with no property error. ``signoff run signoff/rarray.toml --only drc,lvs,pex`` passes all three groups, and ``--only faults`` catches the planted fault in ``tests/faults/triode_gate_on_drain.patch`` in LVS.
 
 ``layout/rules.py GDS CELL`` measures two of the kit's rules itself. For LU.b it gives the largest distance from any point of n+ active outside n-well to the nearest p+ tap outside n-well, found by growing the taps with a 64-sided polygon inside a circle and bisecting the reach. For the wide-metal rules it gives the smallest space beside a line wider than the rule's width over a run above the rule's run, and prints ``inf`` where no such space lies within the larger of twice the bound and the bound plus 2 um. It exits with 1 on a violation and with 2 on a missing file, an unreadable GDS or a missing cell. The kit's KLayout deck, run on two 0.5 um Metal2 lines 0.22 um apart over 5 um and on two 0.5 um Metal1 lines 0.2 um apart, reports neither M2.e nor M1.e, most likely because its check measures a layer against its own wide part with shielding on, as the first ``layout/rules.py`` did. It does report a wide and a narrow Metal2 line 0.22 um apart. ``layout/rules.py`` reports all three, and its tests hold the first two. The deck's LU.b flags only an n+ area that no grown tap touches at all, so on a 60 um n+ strip with one tap at its end it reports nothing, where ``layout/rules.py`` gives 61 um.
 
@@ -81,7 +92,7 @@ M1.f, M2 to M5, TM2.bR      as the rule       inf
 Extraction
 ~~~~~~~~~~
 
-``signoff extract signoff/rarray.toml rarray`` writes ``build/extracted/rarray.spice``, with 2457 fF of wiring capacitance. At least 1.3 pF of it is the drawn devices' own gate area (14,940 um2 at 87.4 aF/um2), because the kit's Magic technology lists the transistor types under ``allpoly`` in its poly-to-substrate capacitance. The extracted netlist therefore carries each gate's capacitance to its body twice, once in the device model and once as a wire capacitor (about 53 fF for each cell device). The wells' junctions to VDD and the substrate are not in the netlist at all.
+``signoff extract signoff/rarray.toml rarray`` writes ``build/extracted/rarray.spice``, with 4990 fF of wiring capacitance. At least 2.9 pF of it is the drawn devices' own gate area (34,110 um2 at 87.4 aF/um2), because the kit's Magic technology lists the transistor types under ``allpoly`` in its poly-to-substrate capacitance. The extracted netlist therefore carries each gate's capacitance to its body twice, once in the device model and once as a wire capacitor (about 70 fF for each cell device). The wells' junctions to VDD and the substrate are not in the netlist at all.
 
 Operating levels
 ----------------

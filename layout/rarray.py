@@ -6,15 +6,15 @@ import gdstk
 # cell device, replica cell and sink unit sizes (um), as in spice/rarray.spice
 CELL_W = 3.8
 CELL_L = 10.0
-CELL_FINGERS = 10
+CELL_FINGERS = 13
 HALF_W = 1.9
-SINK_W = 20.0
+SINK_W = 40.0
 SINK_L = 10.0
-SINK_FINGERS = 2
-DEGEN_W = 2.0
+SINK_FINGERS = 4
+DEGEN_W = 4.0
 DEGEN_L = 10.0
-DEGEN_FINGERS = 6
-DEGEN_COLUMNS = 3
+DEGEN_FINGERS = 12
+DEGEN_COLUMNS = 2
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -306,10 +306,17 @@ class Well:
 
 
 class Sink:
-    """A sink unit: the sink device over its folded triode degeneration, with a substrate tap at its side."""
+    """A sink unit: two series devices in one strip over the folded degeneration, with a substrate tap at its side."""
 
     def __init__(self):
-        self.main = Strip(SINK_W / SINK_FINGERS, SINK_L, SINK_FINGERS, True)
+        # the row between the two devices is m1, and so is every second row from it
+        self.main = Strip(SINK_W / SINK_FINGERS, SINK_L, 2 * SINK_FINGERS, True)
+        self.nodes = []
+        for row in range(len(self.main.rows)):
+            if (row - SINK_FINGERS) % 2 == 0:
+                self.nodes.append("m1")
+            else:
+                self.nodes.append("n1" if row < SINK_FINGERS else "d")
         self.columns = max(count for count in range(1, DEGEN_COLUMNS + 1) if DEGEN_FINGERS % count == 0)
         fingers = DEGEN_FINGERS // self.columns
         self.degen = Strip(DEGEN_W, DEGEN_L, fingers, False)
@@ -321,6 +328,9 @@ class Sink:
         degen_right = (self.columns - 1) * self.column_pitch + self.degen.bar[1]
         self.width = self.x0 + max(self.main.bar[1], degen_right)
         self.pitch = self.width + PITCH_EXTRA - BAR - BAR_SPACE - TAP - TAP_SPACE
+
+    def row_centre(self, index):
+        return self.main_y + sum(self.main.row_metal(index)) / 2
 
     def draw(self, canvas, router, centre, bottom, drain, mirror=False):
         ox = centre - self.width / 2 if not mirror else centre + self.width / 2
@@ -348,19 +358,25 @@ class Sink:
         r1, r2 = degen.row_metal(-1 if self.columns % 2 == 0 else 0)
         canvas.box(METAL1, x0 - TAP_SPACE - TAP, r1, x0 + degen.width, r2)
 
-        # sources of the sink device to the top of the degeneration
+        # n1 rows down to the top of the degeneration
         link = x0 + main.width - 0.9
         t1, t2 = degen.row_metal(-1)
         canvas.box(METAL1, columns[-1], t1, max(link + 0.2, columns[-1] + degen.width), t2)
         canvas.via(VIA1, link, (t1 + t2) / 2)
-        rows = range(0, len(main.rows), 2)
-        last = self.main_y + sum(main.row_metal(max(rows))) / 2
-        canvas.box(METAL2, link - STUB / 2, (t1 + t2) / 2 - 0.15, link + STUB / 2, last + 0.15)
-        for index in rows:
-            canvas.via(VIA1, link, self.main_y + sum(main.row_metal(index)) / 2)
+        lower = [self.row_centre(index) for index, node in enumerate(self.nodes) if node == "n1"]
+        canvas.box(METAL2, link - STUB / 2, (t1 + t2) / 2 - 0.15, link + STUB / 2, lower[-1] + 0.15)
+        for y in lower:
+            canvas.via(VIA1, link, y)
+
+        # middle node between the two devices
+        middle = [self.row_centre(index) for index, node in enumerate(self.nodes) if node == "m1"]
+        shared = link - 1.1
+        for y in middle:
+            canvas.via(VIA1, shared, y)
+        canvas.box(METAL2, shared - STUB / 2, middle[0] - 0.15, shared + STUB / 2, middle[-1] + 0.15)
 
         # drain rows to the summing node
-        drains = [self.main_y + sum(main.row_metal(index)) / 2 for index in range(1, len(main.rows), 2)]
+        drains = [self.row_centre(index) for index, node in enumerate(self.nodes) if node == "d"]
         for y in drains:
             canvas.via(VIA1, x0 + 0.7, y)
         canvas.box(METAL2, x0 + 0.7 - STUB / 2, drains[0] - 0.15, x0 + 0.7 + STUB / 2, drains[-1] + 0.15)
