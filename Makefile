@@ -48,14 +48,16 @@ layout-check: setup
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/rarray.gds doc/rarray_layout.png
 
-# the ota alone with model loads, loop and dc benches at the five corners
+# each ota alone with model loads, loop and dc benches at the five corners
 ota: setup
 	benches/blocks/ota_loop.sh build/ota
 	DECK=ota_dc.sp benches/blocks/ota_loop.sh build/ota
+	BLOCK=ota1 benches/blocks/ota_loop.sh build/ota
+	BLOCK=ota1 DECK=ota_dc.sp benches/blocks/ota_loop.sh build/ota
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside ci
 CROSSINGS = ss_bcs ff_wcs ff_low ff_cold tt_bcs tt_wcs
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
 		for bench in cells drift; do \
@@ -65,6 +67,7 @@ crossings: setup
 		done; \
 	done; \
 	benches/blocks/ota_loop.sh build/crossings/ota $(CROSSINGS) || status=1; \
+	BLOCK=ota1 benches/blocks/ota_loop.sh build/crossings/ota $(CROSSINGS) || status=1; \
 	exit $$status
 
 # the trimmed response against the ideal butterworth at the five corners; no row uses it, so ci does not run it

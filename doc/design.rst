@@ -331,3 +331,21 @@ An OTA's input offset is now mostly its first-stage loads. The two 400 um2 load 
 A sink unit's VT error was estimated at tt from about 100 kOhm of degeneration and 14 kOhm of 1/gm (4.3 nA for 0.5 mV). At sf the units are out of saturation, and a copy of the netlist with 1 mV added on one unit's gate moved the output by 1.24 mV on the first circuit and 1.36 mV on the present one. The present unit's 800 um2 device has 0.25 mV sigma VT (0.34 mV at the output), and its twelve 40 um2 triode fingers add about 0.03 percent of current error (0.26 mV at the output), so the 16 units give 1.7 mV.
 
 The first circuit's sign-off run gave 9.14 mV at sf, -40 C, 3.0 V. Its sources by the same estimate add only to 6.8 mV (OTA1 5.4, OTA2 1.8, cells 1.9, sinks 3.2 mV), so about 6 mV of that run is not accounted for by these entries. The present netlist measures 4.61 mV against its estimate of 4.2 mV.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that no sign-off corner reaches: the cell-pair bench for the drawn core (extracted), the drift bench for the tuning block and the bias (trim at 27 C and 3.3 V, then the corner and VG room at the crossing), and the OTA loop bench with model loads for each OTA block. The corners are in ``benches/crossings/crossings.toml`` and in the OTA bench's own table.
+
+=========================================  ===========  ==========  ========  ================  ================
+crossing                                   cell THD     corner      VG room   ota PM dm / cm    ota1 PM dm / cm
+=========================================  ===========  ==========  ========  ================  ================
+ss, -40 C, 3.0 V, passives bcs             -47.7 dB     1.983 kHz   0.214 V   68.9 / 69.5 deg   60.5 / 68.9 deg
+ff, 85 C, 3.6 V, passives wcs              -56.8 dB     1.847 kHz   0.642 V   77.0 / 73.2 deg   70.0 / 72.9 deg
+ff, 85 C, 3.0 V, passives bcs              -56.8 dB     1.865 kHz   0.382 V   64.5 / 69.8 deg   58.1 / 69.4 deg
+ff, -40 C, 3.0 V, passives bcs             -44.5 dB     2.089 kHz   0.467 V   69.5 / 69.0 deg   60.9 / 68.4 deg
+tt, 27 C, 3.3 V, passives bcs              -53.0 dB     1.995 kHz   0.519 V   66.1 / 69.9 deg   58.9 / 69.5 deg
+tt, 27 C, 3.3 V, passives wcs              -53.0 dB     1.999 kHz   0.326 V   80.3 / 73.4 deg   72.3 / 73.0 deg
+=========================================  ===========  ==========  ========  ================  ================
+
+Every block works at every crossing. The cell pair misses the THD limit of -46 dB at ff, -40 C and 3.0 V, as the filter does at ff and -40 C (section Linearity revision), and that case stands in the pending list. The cell-pair bench does not depend on the supply or on the capacitors, so its ff figures at 85 C agree. The OTA loop bench takes each corner's summing and common-mode levels from its own table, not from the filter, and it was run once, outside CI.

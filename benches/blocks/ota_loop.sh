@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # usage: ota_loop.sh OUTDIR [CORNER...]
-# DECK picks another deck with the same corner header (default ota_loop.sp).
+# DECK picks another deck with the same corner header (default ota_loop.sp), BLOCK another ota (default ota).
 set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 spice="$(cd "$here/../../spice" && pwd)"
 deck="$here/${DECK:-ota_loop.sp}"
+block="${BLOCK:-ota}"
 outdir="$1"
 shift
 corners=("$@")
@@ -47,18 +48,20 @@ for corner in "${corners[@]}"; do
       -e "s/^\.lib cornerRES\.lib res_.*/.lib cornerRES.lib res_$passive/" \
       -e "s/^\.temp .*/.temp $temp/" \
       -e "s/^\.param supply=.*/.param supply=$supply vsref=$vsref vcm=$vcm/" \
+      -e "s#\.\./\.\./spice/ota\.spice#$spice/$block.spice#" \
       -e "s#\.\./\.\./spice/#$spice/#" \
-      "$deck" > "$outdir/${name}_$corner.sp"
-  if ! (cd "$outdir" && ngspice -b "${name}_$corner.sp" > "${name}_$corner.log" 2>&1); then
-    echo "ngspice failed at $corner, see $outdir/${name}_$corner.log" >&2
+      -e "s/^\(xota .*\) ota$/\1 $block/" \
+      "$deck" > "$outdir/${name}_${block}_$corner.sp"
+  if ! (cd "$outdir" && ngspice -b "${name}_${block}_$corner.sp" > "${name}_${block}_$corner.log" 2>&1); then
+    echo "ngspice failed at $corner, see $outdir/${name}_${block}_$corner.log" >&2
     failed=1
   fi
   if [ -f "$outdir/loop_gain.txt" ]; then
-    mv "$outdir/loop_gain.txt" "$outdir/loop_gain_$corner.txt"
+    mv "$outdir/loop_gain.txt" "$outdir/loop_gain_${block}_$corner.txt"
   fi
-  echo "corner = $corner"
-  if ! grep -E '^[a-z_]+ = ' "$outdir/${name}_$corner.log"; then
-    echo "no results at $corner, see $outdir/${name}_$corner.log" >&2
+  echo "block = $block, corner = $corner"
+  if ! grep -E '^[a-z_]+ = ' "$outdir/${name}_${block}_$corner.log"; then
+    echo "no results at $corner, see $outdir/${name}_${block}_$corner.log" >&2
     failed=1
   fi
 done
