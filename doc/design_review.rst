@@ -131,45 +131,97 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
    * - D1
      - THD is -39.9 dB at ff and -40 C, and every corner misses at -40 C. It is the cells' third harmonic at a window edge, because after trim dU = Ub - 2VT falls as 1/K and the fast, cold corner has the narrowest window.
      - high
-     - FIXD1
-     - RUND1
+     - Thirteen-finger cells and a DAC offset of 1.36 times the reference (``doc/design.rst``, section Linearity revision). The stack tap bought nothing, and a DAC current that rises at cold is worth exactly its VG cost at -40 C. The rest is out of reach within the VG budget at ss, -40 C, 3.0 V.
+     - ``thd`` at -40 C on the present netlist: tt -47.0 dB, ss -48.0 dB, fs -46.9 dB (met), ff -44.1 dB and sf -44.7 dB (open). ``cells`` on the extracted core: -44.5 dB at ff, -40 C (open).
    * - D2
      - Noise is 43 to 57 uVrms over the corners, and its split moves with the corner (sinks at tt, OTA1's pair at sf).
      - high
-     - FIXD2
-     - RUND2
+     - OTA1 as a block of its own with a 2560/5 pair, OTA2 with 1570/3.7, CMFB input devices two in series, sink units of 40/20 over twelve 4/10 fingers (four times the area at the same ratio), and the thirteen-finger cells' larger area.
+     - ``noise`` with both cap_cmim ends at both temperatures: 40.09 uVrms at sf, -40 C, cap bcs (open by 0.09 uVrms), 39.56 at sf, 85 C, 38.18 and 37.53 at ff. The remaining gap comes from the sinks' saturation (L3).
    * - D3
      - The schematic nets carry no estimated wire loads.
      - medium
-     - 50 fF on every net between blocks, the capacitors' bottom plates (0.85 and 1.67 pF), and the drawn core's p-well junctions (the kit's dpwdnw at the drawn well sizes) in ``lpfbody``. The core itself is extracted. FIXD3
-     - RUND3
+     - 50 fF on every net between blocks, the capacitors' bottom plates (0.85 and 1.67 pF), and the drawn core's p-well junctions (the kit's dpwdnw at the drawn well sizes) in ``lpfbody``. The core itself is extracted.
+     - ``stability`` at sf and ff with every load: least margin 58.3 deg (pm_dm_int2 at ff). The core's own wiring is in its extracted netlist (4990 fF).
    * - D4
      - IDD at 58.2 of 60 uA and pm_cm_int1 at 56.3 of 55 deg leave no room for extraction.
      - medium
-     - FIXD4
-     - RUND4
+     - Every change above was run against both rows before it was kept, and changes that cost either were dropped (``doc/design.rst``, section Noise).
+     - ``supply`` at tt: 57.3 uA. ``stability`` at sf and ff: pm_cm_int1 61.3 deg at sf, pm_dm_int2 58.3 deg at ff, every other margin higher.
    * - D5
      - The response shape is checked by no bench, and its stopband comes back up to -44 to -48.5 dB.
      - medium
      - The shape bench prints the deviation from the ideal Butterworth up to twice the corner, the peaking and the highest stopband level at every corner. The stopband floor is the feedthrough above the OTAs' unity-gain frequencies. It would need more output-stage current, which the supply row does not allow, so no size was changed (``doc/design.rst``, section Response shape).
-     - RUND5
+     - ``make shape`` at the five corners (ten-finger netlist): deviation 0.53 to 1.11 dB, peaking at most 0.14 dB, highest stopband level -44.2 (ff) to -51.9 dB (ss).
    * - D6
      - The in-deck trim search is a second copy of the trim rule, and no run compares it with the product procedure.
      - medium
      - The trim bench runs the in-deck search beside the 32-code table on the same chip and fails unless its pick and every gain it read agree with the table and with ``pearl_trim.trim``.
-     - RUND6
+     - ``trim`` at tt, ss and ff: the in-deck search picks the product procedure's code at each cap_cmim end (codes 7 and 21 at tt, 10 and 29 at ss, 2 and 15 at ff).
    * - D7
      - The trim bench takes 424 s a corner.
      - medium
      - The in-deck search steps by the measured gain slope (three AC analyses at tt instead of six), every trimmed bench skips straight to gmin stepping, and the trim bench runs its two capacitor ends in parallel.
-     - RUND7
+     - ``trim`` at tt: 3.3 minutes of wall time, 7 CPU minutes (open against the two-minute aim, listed as ``trim_bench_time``). A trimmed bench at tt runs three AC analyses in its search.
    * - D8
      - The start-up bench holds the TRIM pins at their full level while VDD ramps.
      - low
      - The start-up bench drives each pin from VDD through 1 kOhm, as logic on the same supply would.
-     - RUND8
+     - ``startup`` at tt: 0.20 ms, at ss: 0.19 ms, with the pins following VDD.
    * - D9
      - Offset at every corner gives 9.14 mV sigma at sf against 8 mV, and the run took 18 minutes on 8 cores.
      - high
-     - FIXD9
-     - RUND9
+     - Sink units at four times the area, so each unit's VT error moves less current.
+     - ``offset`` at sf, 30 samples: 4.61 mV sigma on the ten-finger netlist with these sinks. The row runs its 30 samples at every corner in the sign-off run.
+
+Review of the linearity and noise change
+----------------------------------------
+
+The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block with a larger pair, a larger OTA2 pair and sinks at four times the area) was written with its levels and budgets and read against the specification by a reviewer with no part in it, after its first cut had been simulated and before it was landed. The reviewer worked cases by hand and with schematic benches on the change's netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - L1
+     - At ss, 85 C, 3.0 V, passives wcs, code 29, VG is 2.872 V and the DAC gives 1.88 uA against 2.40 uA saturated (22 percent low), 5.6 percent low at -40 C. To stay within 1 percent the DAC needs VG at most 2.75 to 2.81 V, so the vg_room row's 0.1 V under VDD does not hold it, and the THD budget is about 0.09 V smaller than stated.
+     - high
+     - None yet. The DAC's output devices must need less headroom, or the cells must give back VG. Listed as ``dac_headroom``.
+     - The reviewer's DAC deck (PB mirror, offset device and units at code 29, ss, VG swept) and ``drift`` at ss. The drift row is still met (1.564 kHz at ss, 85 C, 3.0 V), partly because the DAC lost current.
+   * - L2
+     - Noise at sf, -40 C, 3.0 V, cap bcs is 40.09 uVrms against 40, while the change's tables came from an earlier netlist.
+     - high
+     - OTA1's tail at 4 uA was tried twice. With its CMFB diodes scaled it cut the noise to 38.6 uVrms and dropped pm_cm_int1 to 51.7 deg at sf. With its CMFB tail scaled the reviewer saw 38.95 uVrms and pm_dm_int1 of 61.1 deg at ff, but its start-up was not shown. Neither was kept.
+     - ``noise`` at sf and ff with both cap_cmim ends (open, ``doc/design.rst``, section Noise).
+   * - L3
+     - The sink units are out of saturation at every corner. At sf, -40 C the summing node sits at 0.298 V and VSREF at 0.210 V, each unit conducts about 5 uS, and OTA1's gain to the output is 18.5 instead of about 8.7 with saturated sinks. A unit reaches 99 percent of its master's current only above about 0.335 V, so the comment that it saturates at 0.13 V was wrong.
+     - medium
+     - None yet. The sink master copies a replica cell that sits at VSREF, so the sinks need either a lower saturation level (a smaller degeneration drop, at a noise cost) or a master that copies the summing level. Listed as ``sink_saturation``.
+     - ``sensitivity`` at sf and the reviewer's sink deck at tt, sf and ss.
+   * - L4
+     - The offset section mixed runs of two netlists.
+     - low
+     - The section names its runs. The row runs its 30 samples at every corner in the sign-off run.
+     - ``offset`` at sf: 4.61 mV sigma (30 samples, ten-finger netlist), 4.49 mV over the reviewer's first 13 samples of the present one.
+   * - L5
+     - pm_dm_int2 at ff is 58.3 deg, not the 62.6 deg written in the change.
+     - low
+     - Figure corrected. OTA2's pair stays at 1570/3.7.
+     - ``stability`` at ff: 58.3 deg with every wire load.
+   * - L6
+     - An offset sample takes about 79 CPU seconds, so the 150 samples alone take about 25 minutes on 8 cores, and the whole sign-off run exceeds the 30-minute aim.
+     - medium
+     - The trim search now takes three to five AC analyses. Seeding each code from the previous solution was not found in ngspice, because every operating point restarts from the nodeset. The CI time is recorded in the README.
+     - The sign-off run's wall time in the README.
+   * - L7
+     - Several figures in the change did not add up: the noise budget column sums to 1500 uV2, the DAC's share of supply current used the old offset, the four-times-area cell should be twenty-six 7.6/10 fingers, and the ss and sf codes were 29 and 7.
+     - low
+     - The tables in ``doc/design.rst`` name the netlist and run that made them.
+     - Hand check.
+
+The reviewer found sound: the trim range and step at every corner with either capacitor end (codes 2 to 29, a mismatch sample moving less than one code), VG room at sf and at the crossings, start-up at ss (0.19 ms), the phase margins at sf, ff and fs, and the supply at tt. THD, offset at tt, ss, ff and fs, and the extracted netlist were not checked in the review.

@@ -53,12 +53,18 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | command | what it does |
 |---|---|
-| `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then the results table |
-| `make test` | the unit tests (trim procedure, noise split), then `signoff run signoff/lpf.toml` whole |
+| `make test` | the unit tests (trim procedure, noise split, rule measures), the core's layout, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
+| `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then a results table |
+| `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` |
+| `make layout-check` | KLayout DRC (main and extra rules), `layout/rules.py`, Magic extraction and netgen on the core |
+| `make layout-picture` | renews `doc/rarray_layout.png` |
+| `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside CI) |
+| `make shape` | the trimmed response against the ideal Butterworth at the five corners (outside CI) |
+| `make ota` | each OTA block's own loop and DC benches with model loads at the five corners |
+| `make pwell` | the isolated p-well device check |
+| `make nodeset` | renews `benches/nodeset.inc` after a netlist change |
 
-Both first check the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and install gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME. The last CI run on a clean clone took 731 s for `make test` (12 minutes), after the package installs, and ended in SIGNOFF OPEN.
-
-`make results` takes about 15 minutes, most of it in the trim bench. `make pwell` runs the isolated p-well device check (KLayout DRC, Magic, netgen). `make layout` draws the resistor-cell core into `build/layout/rarray.gds`, `make layout-check` runs the same checks and `layout/rules.py` on it, and `make layout-picture` renews `doc/rarray_layout.png`. `make ota` runs the OTA's own loop and DC benches with model loads at the five corners. `make nodeset` must follow every netlist change, because the benches seed their first operating point from `benches/nodeset.inc`.
+Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME.
 
 The production trim procedure reads the measured 2 kHz gain of each code and prints the code nearest -3.01 dB:
 
@@ -68,11 +74,11 @@ The production trim procedure reads the measured 2 kHz gain of each code and pri
 
 | folder | contents |
 |---|---|
-| spice/ | the blocks (ota, rarray, tune, bias) and the top, lpf |
-| benches/ | ngspice decks for the rows, the trim bench, the noise split and the results table |
+| spice/ | the blocks (ota1, ota, rarray, tune, bias) and the top, lpf |
+| benches/ | ngspice decks for the rows, the trim and noise command benches, the noise split, the crossings configuration, the OTA block benches and the results table |
 | pearl_trim/ | the production trim procedure |
 | tables/ | gm/ID tables of the sg13_hv devices and their generator |
 | layout/ | the resistor-cell core's layout script, the isolated p-well device, their check, the latch-up and wide-metal measures and the picture script |
 | signoff/ | the sign-off configurations (lpf, and rarray for the drawn core), the locked limits and the pending list |
 | doc/ | design notes, datasheet, review table and failure notes |
-| tests/ | unit tests, with their inputs in tests/cases/ |
+| tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
