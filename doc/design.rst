@@ -142,6 +142,8 @@ sf, -40 C, 3.0 V      10       9     2.144 V  0.906 V  0.073 V     0.051 V     0
 sf, -40 C, 3.0 V      13       8     2.319 V  0.977 V  0.144 V     0.116 V     0.276 V  -44.7 dB
 ====================  =======  ====  =======  =======  ==========  ==========  =======  =========
 
+These levels were run on the thirteen-finger netlist before the OTA and sink sizing of the section Noise. On the present netlist the codes are 29 at ss (cap wcs) and 7 at sf (cap bcs), VG room at ss and 3.0 V is 0.051 V at -40 C and 0.028 V at 85 C, and THD at -40 C is -48.0 dB at ss and -46.9 dB at fs (``drift`` and ``thd --corner ss,fs``).
+
 Runs: ``drift`` and ``thd`` at ff, ss and sf. The THD of the ten-finger cells at ff and ss is from the sign-off run. The thd bench at ss and at ff runs at the corner's own supply (3.0 V and 3.6 V). With thirteen fingers the thd row is met at -40 C at tt (-47.0 dB), ss (-47.9 dB) and fs (-46.7 dB), and missed at ff (-44.1 dB) and sf (-44.7 dB). At 85 C every corner run gives -55.3 dB or better.
 
 Attempts
@@ -306,7 +308,13 @@ sinks, 16 units                                                  5.7 mV         
 measured, 30 samples (``offset --corner C --samples 30``)        6.6 mV               4.61 mV
 ===============================================================  ===================  ===================
 
-A cell device's VT error moves its current by K U0 (triode device) or K (U0 - VT)/n (diode device), 1.8 g in all for one cell side at tt, which puts a cell side at 1.5 sigma VT at the output. A sink unit carries about 2.5 uA with 0.27 V across its degeneration at tt (from the operating point in ``benches/nodeset.inc``). Its current moves by its device's VT error over about 100 kOhm of degeneration and 14 kOhm of 1/gm, 4.3 nA for 0.5 mV, so the sinks are the largest share, against 4 mV in the architecture. The row is met at tt with 1.4 mV to spare. It is not yet run at the other corners, where the sinks' smaller degeneration drop at ss and -40 C raises their share.
+The present column was run on the ten-finger cells with the present sinks and OTAs. The thirteen-finger cells have 494 um2 a device, so their share falls a little, and the sign-off run holds the row with 30 samples at every corner. A cell device's VT error moves its current by K U0 (triode device) or K (U0 - VT)/n (diode device), 1.8 g in all for one cell side at tt, which puts a cell side at 1.5 sigma VT at the output. The sf entry scales the tt figure by the summing-node gain.
+
+An OTA's input offset is now mostly its first-stage loads. The two 400 um2 load stacks differ by 0.49 mV sigma, which the ratio of load to pair transconductance (14.7 to 54 uS at sf) brings to 0.13 mV at the input, against 0.056 mV from OTA1's 12800 um2 pair and 0.083 mV from OTA2's 5800 um2 pair. The gain from OTA1's input doubles at sf for the reason given under Noise.
+
+A sink unit's VT error was estimated at tt from about 100 kOhm of degeneration and 14 kOhm of 1/gm (4.3 nA for 0.5 mV). At sf the units are out of saturation, and a copy of the netlist with 1 mV added on one unit's gate moved the output by 1.24 mV on the first circuit and 1.36 mV on the present one. The present unit's 800 um2 device has 0.25 mV sigma VT (0.34 mV at the output), and its twelve 40 um2 triode fingers add about 0.03 percent of current error (0.26 mV at the output), so the 16 units give 1.7 mV.
+
+The first circuit's sign-off run gave 9.14 mV at sf, -40 C, 3.0 V. Its sources by the same estimate add only to 6.8 mV (OTA1 5.4, OTA2 1.8, cells 1.9, sinks 3.2 mV), so about 6 mV of that run is not accounted for by these entries. The present netlist measures 4.61 mV against its estimate of 4.2 mV.
 
 Response shape
 --------------
@@ -335,14 +343,6 @@ Bench run time
 --------------
 
 Every operating point of the filter restarts from the code-16 nodeset, and Newton from there fails at any other code, so the benches skip straight to gmin stepping (``option noopiter``), which costs 4 to 6 s an analysis. The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three AC analyses at tt (codes 16, 14 and 13) where the bisection took six. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and took 3.3 minutes of wall time (7 CPU minutes) at tt.
-=======
-A cell device's VT error moves its current by K U0 (triode device) or K (U0 - VT)/n (diode device), 1.8 g in all for one cell side at tt, which puts a cell side at 1.5 sigma VT at the output. The sf entry scales the tt figure by the summing-node gain.
-
-An OTA's input offset is now mostly its first-stage loads. The two 400 um2 load stacks differ by 0.49 mV sigma, which the ratio of load to pair transconductance (14.7 to 54 uS at sf) brings to 0.13 mV at the input, against 0.056 mV from OTA1's 12800 um2 pair and 0.083 mV from OTA2's 5800 um2 pair. The gain from OTA1's input doubles at sf for the reason given under Noise.
-
-A sink unit's VT error was estimated at tt from about 100 kOhm of degeneration and 14 kOhm of 1/gm (4.3 nA for 0.5 mV). At sf the units are out of saturation, and a copy of the netlist with 1 mV added on one unit's gate moved the output by 1.24 mV on the first circuit and 1.36 mV on the present one. The present unit's 800 um2 device has 0.25 mV sigma VT (0.34 mV at the output), and its twelve 40 um2 triode fingers add about 0.03 percent of current error (0.26 mV at the output), so the 16 units give 1.7 mV.
-
-The first circuit's sign-off run gave 9.14 mV at sf, -40 C, 3.0 V. Its sources by the same estimate add only to 6.8 mV (OTA1 5.4, OTA2 1.8, cells 1.9, sinks 3.2 mV), so about 6 mV of that run is not accounted for by these entries. The present netlist measures 4.61 mV against its estimate of 4.2 mV.
 
 Crossings
 ---------
