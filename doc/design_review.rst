@@ -174,6 +174,44 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
      - Sink units at four times the area, so each unit's VT error moves less current.
      - ``offset`` at sf, 30 samples: 4.61 mV sigma on the ten-finger netlist with these sinks. The row runs its 30 samples at every corner in the sign-off run.
 
+Review of the revision after the first circuit
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and result
+   * - V1
+     - The VG budget was checked only at ss, 85 C. Once dU rises, ss, -40 C, 3.0 V binds, where dU is 1.26 times dU at ff, -40 C whatever the DAC or the cell length.
+     - high
+     - The budget is kept at both ss temperatures (``doc/design.rst``, section Budget at the fast, cold corner). THD at ff and sf, -40 C stays open with the inequality and the measured levels as its record.
+     - ``drift --corner ss``: VG room 0.051 V at -40 C and 0.028 V at 85 C, both at 3.0 V (met). The DAC's own headroom is short of both (L1).
+   * - V2
+     - rppd sinks lose the cold tracking: sized for 0.35 V at 85 C they drop 0.57 V at -40 C.
+     - medium
+     - The triode degeneration is kept, at four times its area against its flicker noise.
+     - ``noise`` at both temperatures: sink degeneration 31 to 37 percent of the noise power at sf and ff, mostly thermal.
+   * - V3
+     - A shaped DAC reference brings a spread of 10 to 14 percent that the 5-bit range cannot cover.
+     - medium
+     - No shaped reference was built, because at -40 C the shaping is worth exactly its VG cost (``doc/design.rst``, section What each lever bought).
+     - ``trim`` at tt, ss and ff: codes 2 to 29 in use, corners 1.998 to 2.010 kHz (met).
+   * - V4
+     - Raising dU alone lifts each window edge by only about 0.37 of the rise, so the stack tap must re-centre U0.
+     - medium
+     - The tap was tried at 2 over 4, 6, 9 and 12 devices. The trim answers a lower U0 with a lower Ub, so the tap only moves the design along the same THD curve, and 2 over 6 is kept.
+     - ``cells --corner ff`` in the rarray configuration: -45.0 to -43.6 dB at -40 C over the taps, against -44.5 dB for 2 over 6.
+   * - V5
+     - The noise budget left out the OTAs' other devices (418 uV2 of 3215 at sf).
+     - medium
+     - Every contributor is in the budget at sf, -40 C (``doc/design.rst``, section Noise).
+     - ``noise --corner sf``: OTA1's and OTA2's other devices and all of OTA2 210 uV2 of 1607 at -40 C, cap bcs.
+
 Review of the linearity and noise change
 ----------------------------------------
 
