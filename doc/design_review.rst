@@ -210,7 +210,7 @@ Review of the revision after the first circuit
      - The noise budget left out the OTAs' other devices (418 uV2 of 3215 at sf).
      - medium
      - Every contributor is in the budget at sf, -40 C (``doc/design.rst``, section Noise).
-     - ``noise --corner sf``: OTA1's and OTA2's other devices and all of OTA2 210 uV2 of 1607 at -40 C, cap bcs.
+     - ``noise --corner sf``: OTA1's other devices and all of OTA2 give 210 uV2 of 1607 at -40 C, cap bcs.
 
 Review of the linearity and noise change
 ----------------------------------------
