@@ -1,21 +1,7 @@
-import pathlib
-import sys
-
 import gdstk
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-PSD = (14, 0)
-NWELL = (31, 0)
-NBULAY = (32, 0)
-THICKGATEOX = (44, 0)
-
-CONTACT = 0.16
-CONTACT_PITCH = 0.36
-GRID = 0.005
+from kit import (ACTIV, CONT, CONTACT, GATPOLY, METAL1, METAL1_PIN, NBULAY, NWELL, PSD, THICKGATEOX,
+                 contact_boxes, grow, write)
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -29,29 +15,9 @@ def ring(cell, layer, outer, inner):
         cell.add(polygon)
 
 
-def grow(rect, amount):
-    x1, y1, x2, y2 = rect
-    return (x1 - amount, y1 - amount, x2 + amount, y2 + amount)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def contact_row(cell, x1, y1, x2, y2):
-    # contacts centred in a strip, along its longer side
-    horizontal = (x2 - x1) >= (y2 - y1)
-    length = (x2 - x1) if horizontal else (y2 - y1)
-    count = int((length - 2 * 0.07 - CONTACT) / CONTACT_PITCH) + 1
-    span = (count - 1) * CONTACT_PITCH + CONTACT
-    start = snap((x1 if horizontal else y1) + (length - span) / 2)
-    middle = snap(((y1 + y2) if horizontal else (x1 + x2)) / 2 - CONTACT / 2)
-    for index in range(count):
-        along = start + index * CONTACT_PITCH
-        if horizontal:
-            box(cell, CONT, along, middle, along + CONTACT, middle + CONTACT)
-        else:
-            box(cell, CONT, middle, along, middle + CONTACT, along + CONTACT)
+    for contact in contact_boxes(x1, y1, x2, y2):
+        box(cell, CONT, *contact)
 
 
 def pin(cell, name, x1, y1, x2, y2):
@@ -113,7 +79,4 @@ def build():
 
 
 if __name__ == "__main__":
-    output = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/pwell_nmos.gds")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(str(output))
-    print(output)
+    write(build(), "build/layout/pwell_nmos.gds")

@@ -1,7 +1,7 @@
-import pathlib
-import sys
-
 import gdstk
+
+from kit import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN, METAL2, METAL3, METAL3_PIN, NBULAY, NWELL,
+                 PSD, THICKGATEOX, VIA1, VIA2, CONTACT, contact_boxes, grow, snap, write)
 
 # cell device, replica cell and sink unit sizes (um), as in spice/rarray.spice
 CELL_W = 3.8
@@ -16,24 +16,6 @@ DEGEN_L = 10.0
 DEGEN_FINGERS = 12
 DEGEN_COLUMNS = 2
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-NWELL = (31, 0)
-NBULAY = (32, 0)
-THICKGATEOX = (44, 0)
-
-GRID = 0.005
-CONTACT = 0.16
-CONTACT_PITCH = 0.36
 VIA = 0.19
 END = 0.34
 GAP = 0.38
@@ -54,10 +36,6 @@ NTAP_INNER = 0.62
 NTAP_OUTER = 1.62
 WELL_GAP = 3.0
 ROW_GAP = 1.5
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Canvas:
@@ -84,19 +62,8 @@ class Canvas:
             self.box(layer, x1, y1, x2, y2)
 
     def contacts(self, x1, y1, x2, y2):
-        # a row of contacts centred along the longer side, 0.07 um from its ends
-        horizontal = (x2 - x1) >= (y2 - y1)
-        length = (x2 - x1) if horizontal else (y2 - y1)
-        count = int((length - 2 * 0.07 - CONTACT) / CONTACT_PITCH + 1e-9) + 1
-        span = (count - 1) * CONTACT_PITCH + CONTACT
-        start = snap((x1 if horizontal else y1) + (length - span) / 2)
-        middle = snap(((y1 + y2) if horizontal else (x1 + x2)) / 2 - CONTACT / 2)
-        for index in range(count):
-            along = start + index * CONTACT_PITCH
-            if horizontal:
-                self.box(CONT, along, middle, along + CONTACT, middle + CONTACT)
-            else:
-                self.box(CONT, middle, along, middle + CONTACT, along + CONTACT)
+        for box in contact_boxes(x1, y1, x2, y2):
+            self.box(CONT, *box)
 
     def via(self, layer, x, y):
         self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
@@ -106,11 +73,6 @@ def ring_sides(outer, inner):
     x1, y1, x2, y2 = outer
     u1, v1, u2, v2 = inner
     return [(x1, y1, x2, v1), (x1, v2, x2, y2), (x1, v1, u1, v2), (u2, v1, x2, v2)]
-
-
-def grow(rect, amount):
-    x1, y1, x2, y2 = rect
-    return (x1 - amount, y1 - amount, x2 + amount, y2 + amount)
 
 
 class Strip:
@@ -510,7 +472,4 @@ def build():
 
 
 if __name__ == "__main__":
-    output = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/rarray.gds")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    build().write_gds(str(output))
-    print(output)
+    write(build(), "build/layout/rarray.gds")
