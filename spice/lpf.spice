@@ -27,7 +27,6 @@ xota2 X2P X2N Y2P Y2N VCM CMS2 CMI2 IB2 IL2 VDD VSS ota
 xc2p S2P OUTN cap_cmim w=476.1u l=476.1u
 xc2n S2N OUTP cap_cmim w=476.1u l=476.1u
 
-
 * the drawn core's isolated p-wells against their buried layers and n-well rings at vdd, sized as drawn
 * magic extracts no well junction, so they are added here
 xwell1 S2P VDD dpwdnw w=30.74u l=141.04u
