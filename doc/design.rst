@@ -279,7 +279,19 @@ present netlist, OTA2's pair 1570/3.7                    45.5 uV     pm_dm_int2 
 and sink device 80/40 (four 80/10 in series)             45.0 uV     not kept: sink gate area doubled again and the core redrawn
 =======================================================  ==========  ==============================================================
 
-The table above was run on the ten-finger cells with each corner's own capacitor end. On the present netlist (thirteen-finger cells, sinks 40/20, the drawn core extracted, both capacitor ends) the noise bench gives 40.09 uVrms at sf, -40 C with cap bcs (34.63 with wcs), 39.56 at sf, 85 C, and 38.18 and 37.53 uVrms at ff (``noise --corner sf,ff``). The row misses by 0.09 uVrms at sf, -40 C. Two more changes were run on copies of the present netlist at sf, -40 C:
+The table above was run on the ten-finger cells with each corner's own capacitor end. The present netlist (thirteen-finger cells, sinks 40/20, the drawn core extracted) runs with both capacitor ends in the sign-off run, and cap bcs is the worse end everywhere:
+
+======  ===========  ===========
+corner  -40 C        85 C
+======  ===========  ===========
+tt      37.22 uVrms  37.01 uVrms
+ss      40.77 uVrms  40.88 uVrms
+ff      38.18 uVrms  37.53 uVrms
+sf      40.09 uVrms  39.56 uVrms
+fs      38.58 uVrms  37.85 uVrms
+======  ===========  ===========
+
+The row misses at ss at both temperatures and at sf, -40 C, by at most 0.9 uVrms. The ss corner with cap bcs is the crossing that the second review named (C2): the trim answers the smaller capacitors with a larger R at the slow corner. Two more changes were run on copies of the present netlist at sf, -40 C:
 
 ===========================================================  ==========  ==========================================================
 change from the present netlist                              sf, -40 C   result
@@ -288,7 +300,7 @@ OTA1 first-stage loads 20/40 and CMFB diodes alike           39.88 uV    not kep
 OTA1 tail 4 uA (sixteen units), CMFB diodes at 1/16          38.59 uV    not kept: pm_cm_int1 51.7 deg at sf
 ===========================================================  ==========  ==========================================================
 
-The larger tail raises the pair's gm, and with it the common-mode loop's gain, through the loads' mirror ratio. A CMFB whose gain stays put at the larger tail (a longer CMFB pair costs tail headroom at ss) was not found in the time, so the noise row stays open at 40.09 uVrms.
+The larger tail raises the pair's gm, and with it the common-mode loop's gain, through the loads' mirror ratio. A CMFB whose gain stays put at the larger tail (a longer CMFB pair costs tail headroom at ss) was not found in the time, so the noise row stays open.
 
 The cells' own area is the lever that is left. Four times the area of each cell device at the same W/L halves the cells' share (722 to 364 uV2) and brings sf, -40 C to 40.3 uVrms, which the cell block's layout and VG start-up charge must then carry.
 

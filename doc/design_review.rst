@@ -87,16 +87,16 @@ Second review
      - A VSREF made from IREF and an absolute resistor moves by 0.12 V with the resistor's spread, which pushes VG above VDD at the cold, slow corner.
      - high
      - VA is a 5/14 tap of VDD made of rhigh segments of one size, so only their ratio counts.
-     - Row ``vg_room`` (project's own): VG at most VDD - 0.1 V at every corner, temperature and supply of the drift bench. Least room 0.131 V at ss, 85 C and 3.0 V in the sign-off run (met).
+     - Row ``vg_room`` (project's own): VG at most VDD - 0.1 V at every corner, temperature and supply of the drift bench. Least room 0.028 V at ss, 85 C and 3.0 V in the sign-off run of the present netlist (met). The DAC's own headroom is short of it (L1).
    * - C2
      - The worst noise corner, ss at 85 C and 3.0 V with cap bcs, is neither budgeted nor simulated.
      - high
-     - None yet. That crossing needs a corner of its own in the configuration.
-     - Not run (open, listed as ``noise_ss_hot_bcs``).
+     - The noise bench trims and measures with cap_cmim at both ends at each corner and both temperatures, and prints the worse, so ss at 85 C with cap bcs is run.
+     - ``noise`` in the sign-off run: 40.88 uVrms at ss, 85 C, cap bcs, the worst point of the row (open).
    * - C3
      - Offset runs only at tt, while the sinks match worst at ss and -40 C.
      - medium
-     - None yet. The 30 samples took 268 s at tt, so four more corners would add about 18 minutes to every CI run.
+     - The offset row runs its 30 samples at every corner, with the sinks at four times their area.
      - ``offset`` at tt only in CI (open, listed as ``offset_every_corner``). Run by hand at sf on the present netlist: 4.61 mV sigma over 30 samples (met).
    * - C4
      - Breaking the loop at the OTA outputs leaves the CMFB loop closed inside the OTA.
@@ -137,7 +137,7 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
      - Noise is 43 to 57 uVrms over the corners, and its split moves with the corner (sinks at tt, OTA1's pair at sf).
      - high
      - OTA1 as a block of its own with a 2560/5 pair, OTA2 with 1570/3.7, CMFB input devices two in series, sink units of 40/20 over twelve 4/10 fingers (four times the area at the same ratio), and the thirteen-finger cells' larger area.
-     - ``noise`` with both cap_cmim ends at both temperatures: 40.09 uVrms at sf, -40 C, cap bcs (open by 0.09 uVrms), 39.56 at sf, 85 C, 38.18 and 37.53 at ff. The remaining gap comes from the sinks' saturation (L3).
+     - ``noise`` in the sign-off run, both cap_cmim ends at both temperatures: 40.88 uVrms at ss, 85 C and 40.77 at ss, -40 C, 40.09 at sf, -40 C, all with cap bcs (open), 37.0 to 39.6 uVrms at every other point. The remaining gap comes from the sinks' saturation (L3).
    * - D3
      - The schematic nets carry no estimated wire loads.
      - medium
@@ -232,10 +232,10 @@ The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block wi
      - None yet. The DAC's output devices must need less headroom, or the cells must give back VG. Listed as ``dac_headroom``.
      - The reviewer's DAC deck (PB mirror, offset device and units at code 29, ss, VG swept) and ``drift`` at ss. The drift row is still met (1.564 kHz at ss, 85 C, 3.0 V), partly because the DAC lost current.
    * - L2
-     - Noise at sf, -40 C, 3.0 V, cap bcs is 40.09 uVrms against 40, while the change's tables came from an earlier netlist.
+     - Noise at sf, -40 C, 3.0 V, cap bcs is 40.09 uVrms against 40 (and, in the sign-off run afterwards, 40.88 at ss, 85 C), while the change's tables came from an earlier netlist.
      - high
      - OTA1's tail at 4 uA was tried twice. With its CMFB diodes scaled it cut the noise to 38.6 uVrms and dropped pm_cm_int1 to 51.7 deg at sf. With its CMFB tail scaled the reviewer saw 38.95 uVrms and pm_dm_int1 of 61.1 deg at ff, but its start-up was not shown. Neither was kept.
-     - ``noise`` at sf and ff with both cap_cmim ends (open, ``doc/design.rst``, section Noise).
+     - ``noise`` at every corner in the sign-off run (open, ``doc/design.rst``, section Noise).
    * - L3
      - The sink units are out of saturation at every corner. At sf, -40 C the summing node sits at 0.298 V and VSREF at 0.210 V, each unit conducts about 5 uS, and OTA1's gain to the output is 18.5 instead of about 8.7 with saturated sinks. A unit reaches 99 percent of its master's current only above about 0.335 V, so the comment that it saturates at 0.13 V was wrong.
      - medium

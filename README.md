@@ -17,33 +17,32 @@ VDD ratio -> VSREF follower; replica cell -> sinks and OTA output loads
 IREF -> bias mirrors -> OTAs, DAC, tuning generator
 ```
 
-## Results at tt
+## Results
 
-Schematic netlists (no extracted layout yet), each row from `signoff sim signoff/lpf.toml BENCH --corner tt` as run by `make results`. Rows with a list of temperatures or supplies show their worst value and range. The same rows at the other four corners are run by `make test`.
+Every figure below is from the whole `signoff run` of both configurations on a clean clone (`.ci/run`), with the drawn core (`rarray`) as its extracted netlist in every filter bench and the other blocks as schematics with estimated wire loads. Each row shows its worst value over the five locked corners, the temperatures and supplies that it runs, and the room left to its limit.
 
-| row | run | limit | value at tt | unit | status |
+| row | limit | worst | where | room | status |
 |---|---|---|---|---|---|
-| function_tt | `function --corner tt` | at least -3.28, at most -2.76 | -2.9222 | dB | met on the schematic |
-| function | `function --corner tt` | at least -7.2, at most -1.2 | -2.9222 | dB | met on the schematic |
-| trim | `trim --corner tt` | at least 1.94, at most 2.06 | 2.0041 (worst of cap bcs and wcs) | kHz | met on the schematic |
-| drift | `drift --corner tt` | at least 1.4, at most 2.6 | 1.8083 to 2.1165 (worst at temp=85 vdd=3.0) | kHz | met on the schematic |
-| vg_room | `drift --corner tt` | at least 0 | 0.38103 to 0.87311 (worst at temp=85 vdd=3.0) | V | met on the schematic |
-| thd | `thd --corner tt` | at most -46 | -54.021 to -42.853 (worst at temp=-40) | dB | missed on the schematic |
-| thd_stretch | `thd --corner tt` | at most -55 | -54.021 to -42.853 (worst at temp=-40) | dB | missed on the schematic (stretch) |
-| noise | `noise --corner tt` | at most 40 | 45.086 | uVrms | missed on the schematic |
-| offset | `offset --corner tt` | at most 8 | 6.5981 (sigma of 30 samples) | mV | met on the schematic |
-| pm_dm_int1 | `stability --corner tt` | at least 55 | 104.72 | deg | met on the schematic |
-| pm_cm_int1 | `stability --corner tt` | at least 55 | 60.224 | deg | met on the schematic |
-| pm_dm_int2 | `stability --corner tt` | at least 55 | 88.007 | deg | met on the schematic |
-| pm_cm_int2 | `stability --corner tt` | at least 55 | 66.158 | deg | met on the schematic |
-| idd | `supply --corner tt` | at most 60 | 58.215 | uA | met on the schematic |
-| startup | `startup --corner tt` | at most 2 | 0.20184 | ms | met on the schematic |
-| input_current | `inputs --corner tt` | at most 8.5 | 8.1369 | uA | met on the schematic |
-| model | none | at least -3, at most 3 | not built | % | pending |
+| function_tt | -3.28 to -2.76 dB | -2.875 dB | tt | 0.12 dB | met |
+| function | -7.2 to -1.2 dB | -2.855 dB | sf | 1.65 dB (-4.25 dB at fs, 2.95 dB from the lower limit) | met |
+| trim | 1.94 to 2.06 kHz | 1.9884 kHz | sf and fs | 0.048 kHz | met |
+| drift | 1.40 to 2.60 kHz | 1.564 kHz | ss, 85 C, 3.0 V | 0.164 kHz | met |
+| vg_room (project's own) | at least 0 V | 0.028 V | ss, 85 C, 3.0 V | 0.028 V | met, see dac_headroom in pending |
+| thd | at most -46 dB | -44.17 dB | ff, -40 C | -1.83 dB | open (met at tt, ss and fs) |
+| thd_stretch | at most -55 dB | -44.17 dB | ff, -40 C | | stretch, not met |
+| noise | at most 40 uVrms | 40.88 uVrms | ss, 85 C, cap bcs | -0.88 uVrms | open |
+| offset | at most 8 mV sigma | 3.4 mV | sf, 30 samples | 4.6 mV | met at every corner |
+| pm_dm_int1 | at least 55 deg | 66.8 deg | ff | 11.8 deg | met |
+| pm_cm_int1 | at least 55 deg | 61.4 deg | sf | 6.4 deg | met |
+| pm_dm_int2 | at least 55 deg | 58.1 deg | ff | 3.1 deg | met |
+| pm_cm_int2 | at least 55 deg | 64.0 deg | sf | 9.0 deg | met |
+| idd | at most 60 uA | 57.29 uA | tt | 2.71 uA | met |
+| startup | at most 2 ms | 0.262 ms | fs | 1.74 ms | open: ss and sf did not finish within 30 minutes |
+| input_current (project's own) | at most 8.5 uA | 7.75 uA | ff | 0.75 uA | met |
+| model | -3 to 3 % | | | | not built |
+| cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | open |
 
-Over the five corners, the whole `signoff run` (schematic) meets every row but thd and noise: trim 1.979 to 2.008 kHz, drift 1.787 to 2.180 kHz, function -3.97 to -2.92 dB, phase margins at least 56.3 degrees (pm_cm_int1 at sf), start-up at most 0.21 ms and input current at most 8.17 uA. THD reaches -39.9 dB at ff and -40 C, and noise 56.7 uVrms at sf.
-
-Not built yet, and listed in `signoff/pending`: the drawn rarray core with its DRC, LVS and extracted netlist, the Python model and its row, the area figure, the crossings run and the four planted faults. The THD and noise rows are not met yet. The design's levels and budgets are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review table in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
+The run of `.ci/run` on a clean clone of the netlist above took 83 minutes of wall time on 8 cores, 30 of them in the start-up bench at ss and sf, which did not finish, so `signoff run signoff/lpf.toml` ended in SIGNOFF FAIL with that row as its only unlisted item. The row now stands in `signoff/pending`, with which both configurations end in SIGNOFF OPEN: every item that fails stands in `signoff/pending`, with the Python model, the area figure, two planted faults and two open design faults from the review (the DAC's headroom and the sinks' saturation). The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. The design's levels and budgets are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
 
 ## Sign-off
 
