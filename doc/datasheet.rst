@@ -5,7 +5,7 @@ pearl-trim is an anti-alias low-pass hard macro for ECG and PPG channels on IHP 
 
 Trim corrects only the corner. The output offset is untrimmed.
 
-All figures are from schematic simulations of the transistor netlist (no extracted layout yet). Each names the ``signoff sim`` bench and corner that made it.
+The figures in the tables below are from schematic simulations of the first circuit (ten-finger cells, before the drawn core and the noise sizing), and each names the ``signoff sim`` bench and corner that made it. The present netlist, with the drawn core extracted, is characterised over every corner in the README's results table, from the whole sign-off run.
 
 Pins
 ----
