@@ -25,7 +25,11 @@ bdiff outdiff 0 v=v(outp)-v(outn)
 save outcommon outdiff vcm pin4 vdd
 
 * the default truncation tolerance stalls at the end of the ramp (timestep too small at iref)
-option trtol=1
+* at vdd = 0 and -40 C every device is off and the extracted core's nodes between cell fingers
+* float, so the operating point at t = 0 crawls through gmin stepping for more than half an hour;
+* 1 TOhm from every node to ground gives them the discharged level of a chip before power-up
+* and draws 3 pA at 3 V, against the 1 uA reference
+option trtol=1 rshunt=1e12
 tran 2u 2.5m
 
 * settled: common mode within 10 mV and difference within 5 mV of their values at the end

@@ -64,7 +64,7 @@ First review
      - A stack sized like one cell device needs 1.5 ms to charge the triode gates.
      - medium
      - Two cell devices in parallel on top of the stack, with the DAC's offset current of 1.36 uA.
-     - ``startup`` at tt: 0.20 ms with ten-finger cells, and at ff 0.21 ms with thirteen. In the sign-off run on the extracted core 0.24 to 0.26 ms at tt, ff and fs; ss and sf did not finish (open).
+     - ``startup`` at tt: 0.20 ms with ten-finger cells, and at ff 0.21 ms with thirteen. In the sign-off run on the extracted core 0.24 to 0.26 ms at tt, ff and fs; ss and sf did not finish there, and finished after the bench's shunt fix (``startup --corner ss,sf``: 0.191 and 0.187 ms, ``doc/failures.rst``).
    * - R11
      - The whole sign-off run sits at the 30-minute aim.
      - medium
@@ -167,7 +167,7 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
      - The start-up bench holds the TRIM pins at their full level while VDD ramps.
      - low
      - The start-up bench drives each pin from VDD through 1 kOhm, as logic on the same supply would.
-     - ``startup`` with the pins following VDD: 0.19 ms at ss on the core's schematic. In the sign-off run on the extracted core, 0.24 to 0.26 ms at tt, ff and fs, while ss and sf did not finish within 30 minutes (open, ``doc/failures.rst``).
+     - ``startup`` with the pins following VDD: 0.19 ms at ss on the core's schematic. In the sign-off run on the extracted core, 0.24 to 0.26 ms at tt, ff and fs, while ss and sf did not finish within 30 minutes. With the bench's 1 TOhm shunt on every node, ``startup --corner ss,sf`` on the extracted core gives 0.191 ms at ss and 0.187 ms at sf (``doc/failures.rst``).
    * - D9
      - Offset at every corner gives 9.14 mV sigma at sf against 8 mV, and the run took 18 minutes on 8 cores.
      - high
