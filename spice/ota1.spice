@@ -4,14 +4,14 @@
 * bias mirrors
 * four 2u/10u fingers at 0.25 uA each set the unit for the tail and cmfb mirrors
 xmpb IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=3.2p ad=3.2p ps=19.2u pd=19.2u
-* twelve units give the 3 uA tail
-xmpt tail IBIAS VDD VDD sg13_hv_pmos w=24u l=10u ng=12 as=9.6p ad=9.6p ps=57.6u pd=57.6u
-* one unit gives the 0.25 uA cmfb tail
-xmpc ctail IBIAS VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* sixteen units give the 4 uA tail, for the pair's thermal noise, the largest share of OTA1's at ss
+xmpt tail IBIAS VDD VDD sg13_hv_pmos w=32u l=10u ng=16 as=12.8p ad=12.8p ps=76.8u pd=76.8u
+* a third of a unit more than one gives the 0.33 uA cmfb tail, so each cmfb diode keeps 1/12 of a load's current
+xmpc ctail IBIAS VDD VDD sg13_hv_pmos w=2.67u l=10u ng=1 as=1.07p ad=1.07p ps=6.14u pd=6.14u
 
 * input pair
 * 12800 um2 each against flicker noise and offset, which reach the output about 22 times larger at sf
-* w/l near 500 keeps 1.5 uA in weak inversion
+* w/l near 500 keeps 2 uA in weak inversion
 * the body on VDD lifts the tail node, which keeps the pair saturated at VSREF = 0.3 V
 xmp1 firstp INP tail VDD sg13_hv_pmos w=2560u l=5u ng=256 as=1024p ad=1024p ps=5325u pd=5325u
 xmp2 firstn INN tail VDD sg13_hv_pmos w=2560u l=5u ng=256 as=1024p ad=1024p ps=5325u pd=5325u
