@@ -32,8 +32,10 @@ signoff: setup layout
 
 test: unit signoff
 
-nodeset: setup
-	$(PYTHON) benches/nodeset.py
+# seeds for every bench's operating point, on the core's schematic and on its extraction
+nodeset: setup layout
+	signoff extract signoff/lpf.toml rarray --to build/extracted
+	$(PYTHON) benches/nodeset.py build/extracted/rarray.spice
 
 pwell: setup
 	layout/check.sh pwell_nmos

@@ -1,5 +1,8 @@
 * filter, its driver, reference, trim pins and loads
 
+* trim bits, set by the trim search with alterparam and reset; the pins and the nodeset follow them
+.param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=0 trim_b4=0
+
 .include ../spice/lpf.spice
 .include nodeset.inc
 
@@ -7,12 +10,12 @@
 iref 0 iref 1u
 rref 0 iref 100meg
 
-* trim pins, driven to a code by the trim search
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vtrim4 trim4 0 0
+* trim pins at the supply's level for a set bit
+vtrim0 trim0 0 {vdd*trim_b0}
+vtrim1 trim1 0 {vdd*trim_b1}
+vtrim2 trim2 0 {vdd*trim_b2}
+vtrim3 trim3 0 {vdd*trim_b3}
+vtrim4 trim4 0 {vdd*trim_b4}
 
 * differential driver, 1 kOhm per side, common mode following vcm
 ecm drivecm 0 vcm 0 1

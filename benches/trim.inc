@@ -1,16 +1,9 @@
 * production trim at 27 C and 3.3 V, then back to the corner's own conditions
+* every code is set by alterparam and reset, so the nodeset of benches/nodeset.inc seeds Newton
+* with that code's trim DAC levels on the run's own process corner (about 30 iterations instead
+* of some 1700 of gmin stepping); reset also drops every alter and option, so each code sets
+* 27 C, 3.3 V and its pin levels again, and the last reset restores the corner's own conditions
 .control
-* every operating point restarts from the code-16 nodeset, from which Newton fails at any
-* other code, so skip straight to gmin stepping, which halves each analysis
-option noopiter
-op
-let level = v(dietemp)
-set corner_temp = "$&level"
-let level = v(vdd)
-set corner_vdd = "$&level"
-option temp=27
-alter vdd 3.3
-
 * the search brackets -3.01 dB between two neighbouring codes, stepping by the slope seen so far
 * it needs a gain that rises with code, which the trim bench checks over all 32 codes
 * every analysis makes a new current plot, so the search keeps its vectors in const
@@ -25,19 +18,32 @@ let rounds = 0
 let searching = 1
 while searching > 0
   let bit = code
-  let level = 3.3 * (bit % 2)
+  let b0 = bit % 2
+  let bit = floor(bit / 2)
+  let b1 = bit % 2
+  let bit = floor(bit / 2)
+  let b2 = bit % 2
+  let bit = floor(bit / 2)
+  let b3 = bit % 2
+  let bit = floor(bit / 2)
+  let b4 = bit % 2
+  alterparam trim_b0 = $&b0
+  alterparam trim_b1 = $&b1
+  alterparam trim_b2 = $&b2
+  alterparam trim_b3 = $&b3
+  alterparam trim_b4 = $&b4
+  reset
+  option temp=27
+  alter vdd 3.3
+  let level = 3.3 * b0
   alter vtrim0 $&level
-  let bit = floor(bit / 2)
-  let level = 3.3 * (bit % 2)
+  let level = 3.3 * b1
   alter vtrim1 $&level
-  let bit = floor(bit / 2)
-  let level = 3.3 * (bit % 2)
+  let level = 3.3 * b2
   alter vtrim2 $&level
-  let bit = floor(bit / 2)
-  let level = 3.3 * (bit % 2)
+  let level = 3.3 * b3
   alter vtrim3 $&level
-  let bit = floor(bit / 2)
-  let level = 3.3 * (bit % 2)
+  let level = 3.3 * b4
   alter vtrim4 $&level
   ac lin 1 2k 2k
   let acgain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
@@ -151,21 +157,21 @@ let trim_gain = gains[best_code]
 echo "trim_code = $&best_code"
 echo "trim_gain_db = $&trim_gain"
 
-option temp=$corner_temp
-alter vdd $corner_vdd
+* the corner's own temperature and supply come back with the reset, and the pins follow the bits
 let bit = best_code
-let level = $corner_vdd * (bit % 2)
-alter vtrim0 $&level
+let b0 = bit % 2
 let bit = floor(bit / 2)
-let level = $corner_vdd * (bit % 2)
-alter vtrim1 $&level
+let b1 = bit % 2
 let bit = floor(bit / 2)
-let level = $corner_vdd * (bit % 2)
-alter vtrim2 $&level
+let b2 = bit % 2
 let bit = floor(bit / 2)
-let level = $corner_vdd * (bit % 2)
-alter vtrim3 $&level
+let b3 = bit % 2
 let bit = floor(bit / 2)
-let level = $corner_vdd * (bit % 2)
-alter vtrim4 $&level
+let b4 = bit % 2
+alterparam trim_b0 = $&b0
+alterparam trim_b1 = $&b1
+alterparam trim_b2 = $&b2
+alterparam trim_b3 = $&b3
+alterparam trim_b4 = $&b4
+reset
 .endc

@@ -23,8 +23,9 @@ NOMINAL_KHZ = 2.0
 GAIN_AGREEMENT_DB = 0.01
 
 
-def trim_levels(code, supply):
-    return "\n".join(f"alter vtrim{bit} {supply if code >> bit & 1 else 0}" for bit in range(5))
+def set_code(code):
+    """Control lines that set a code's bits; the reset re-reads the nodeset for that code."""
+    return "\n".join([*(f"alterparam trim_b{bit} = {code >> bit & 1}" for bit in range(5)), "reset"])
 
 
 def deck(header, netlist, control, after=""):
@@ -37,7 +38,6 @@ def deck(header, netlist, control, after=""):
         "xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0 lpf",
         "vdd vdd 0 3.3",
         ".control",
-        "option noopiter",
         control,
         ".endc",
         after,
@@ -50,7 +50,7 @@ def gain_table(folder, header, netlist, cap):
     steps = []
     for code in range(32):
         steps += [
-            trim_levels(code, 3.3),
+            set_code(code),
             "ac lin 1 2k 2k",
             "let gain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))",
             f'echo "code_gain {code} $&gain"',
@@ -77,7 +77,7 @@ def in_deck_search(folder, header, netlist, cap):
 
 def corner_khz(folder, header, netlist, cap, code):
     after = f".include {BENCHES / 'corner.inc'}"
-    output = simulate(folder, f"corner_{cap}", deck(header, netlist, trim_levels(code, 3.3), after))
+    output = simulate(folder, f"corner_{cap}", deck(header, netlist, set_code(code), after))
     return figure(output, "corner_khz")
 
 

@@ -354,7 +354,9 @@ Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A n
 Bench run time
 --------------
 
-Every operating point of the filter restarts from the code-16 nodeset, and Newton from there fails at any other code, so the benches skip straight to gmin stepping (``option noopiter``), which costs 4 to 6 s an analysis. The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three AC analyses at tt (codes 16, 14 and 13) where the bisection took six. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and took 3.3 minutes of wall time (7 CPU minutes) at tt.
+From zero, an operating point of the filter takes dynamic gmin stepping, about 1700 Newton iterations and 7 to 15 s of a core (more on a loaded machine). ``benches/nodeset.py`` (``make nodeset``) therefore writes the operating point at 27 C, 3.3 V and code 16 for each process corner, on the core's schematic and on its extraction, into ``benches/nodeset.inc``. Its ``.if`` blocks pick the run's corner by the kit's corner parameter ``sg13g2_hv_nmos_dphibo``, and the nodes of the trim DAC follow the trim bits ``trim_b0`` to ``trim_b4`` of ``benches/fixture.inc``. The trim search sets each code with ``alterparam`` and ``reset``, so Newton starts from that code's seed on the run's own corner and converges in 15 to 30 iterations (about 1.5 s); the reset also brings back the corner's temperature and supply after the search. The analyses at a corner's own temperature and supply still start from the 27 C seed and step gmin.
+
+The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel; ``trim --corner ss`` took 2.4 minutes of wall time and 5.3 CPU minutes, about 4 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
 
 Crossings
 ---------
