@@ -54,9 +54,10 @@ xmp5 OUTP ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=41.6u pd=41.
 xmp6 OUTN ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=41.6u pd=41.6u
 
 * miller compensation
-* 30 pF puts the unity-gain frequency well below the output pole set by 1.5 uA into 13 pF
-xcc1 OUTP zerop cap_cmim w=141u l=141u
-xcc2 OUTN zeron cap_cmim w=141u l=141u
+* 40 pF puts the unity-gain frequency well below the output pole set by 1.5 uA into 13 pF
+* and keeps gm/cc where 30 pF had it with the 3 uA tail, against the phase margin at ff
+xcc1 OUTP zerop cap_cmim w=163u l=163u
+xcc2 OUTN zeron cap_cmim w=163u l=163u
 * about 1.3/gm of the output device puts a left-half-plane zero near the output pole
 xrz1 zerop firstp VSS rppd w=1u l=150u
 xrz2 zeron firstn VSS rppd w=1u l=150u
@@ -67,8 +68,8 @@ xrs1 OUTP CMS VSS rhigh w=0.5u l=67u b=9
 xrs2 OUTN CMS VSS rhigh w=0.5u l=67u b=9
 
 * miller capacitors' bottom plates on metal5, 7.1 aF/um2 and 27.5 aF/um to substrate
-cbz1 zerop VSS 0.16p
-cbz2 zeron VSS 0.16p
+cbz1 zerop VSS 0.21p
+cbz2 zeron VSS 0.21p
 
 * estimated wires inside the block, 200 um at 0.1 fF/um each
 cw1 tail VSS 20f
