@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Trim bench: the production trim at 27 C and 3.3 V with cap_cmim at either end of its spread.
 
-For each capacitor end, ngspice measures the 2 kHz gain of all 32 codes, the product's
-procedure picks the code from that table, and a second run finds the -3 dB corner there.
+For each capacitor end, ngspice measures the 2 kHz gain of all 32 codes (two runs of sixteen
+side by side), the product's procedure picks the code from that table, and a second run finds
+the -3 dB corner there.
 The benches' own in-deck search (benches/trim.inc) runs on the same chip beside it, and its
 pick and every gain it measured must agree with the table. The figure corner_khz is the
 corner furthest from 2.00 kHz over both ends.
@@ -46,9 +47,10 @@ def deck(header, netlist, control, after=""):
     ])
 
 
-def gain_table(folder, header, netlist, cap):
+def gain_run(folder, header, netlist, cap, codes):
+    """The 2 kHz gains of some codes, in one ngspice run; each code costs a reset and an operating point."""
     steps = []
-    for code in range(32):
+    for code in codes:
         steps += [
             set_code(code),
             "ac lin 1 2k 2k",
@@ -56,10 +58,20 @@ def gain_table(folder, header, netlist, cap):
             f'echo "code_gain {code} $&gain"',
             "destroy",
         ]
-    output = simulate(folder, f"gains_{cap}", deck(header, netlist, "\n".join(steps)))
-    rows = re.findall(r"(?m)^code_gain (\d+) (\S+)$", output)
-    if len(rows) != 32:
-        raise BenchError(f"{len(rows)} of 32 code gains printed for cap {cap}")
+    name = f"gains_{cap}_{codes[0]}_{codes[-1]}"
+    output = simulate(folder, name, deck(header, netlist, "\n".join(steps)))
+    rows = [(int(code), gain) for code, gain in re.findall(r"(?m)^code_gain (\d+) (\S+)$", output)]
+    if [code for code, _ in rows] != list(codes):
+        raise BenchError(f"{name}: codes {[code for code, _ in rows]} printed, not {list(codes)}")
+    return rows
+
+
+def gain_table(folder, header, netlist, cap):
+    """All 32 codes, in two runs of sixteen side by side, written as the table that pearl_trim reads."""
+    halves = (range(0, 16), range(16, 32))
+    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
+        rows = [row for half in pool.map(lambda codes: gain_run(folder, header, netlist, cap, codes), halves)
+                for row in half]
     table = Path(folder) / f"gains_{cap}.csv"
     table.write_text("code,gain_db\n" + "".join(f"{code},{gain}\n" for code, gain in rows))
     return table

@@ -243,7 +243,7 @@ OTA1 other devices and OTA2            386             300          291
 **rms**                                **56.7 uV**     **40 uV**    **45.5 uV**
 =====================================  ==============  ===========  ===========
 
-The present sizes are: OTA1's input pair 2560/5 (12800 um2 each, in its own block ``ota1``), OTA2's 1570/3.7 (5800 um2), each sink unit a 40/20 device (800 um2) over twelve 4/10 triode fingers (1/30, 480 um2, the same ratio and drop as before) and each CMFB input device two 0.5/10 in series. Over the corners the present netlist gives:
+After attempt three the sizes were: OTA1's input pair 2560/5 (12800 um2 each, in its own block ``ota1``), OTA2's 1570/3.7 (5800 um2), each sink unit a 40/20 device (800 um2) over twelve 4/10 triode fingers (1/30, 480 um2, the same ratio and drop as before) and each CMFB input device two 0.5/10 in series (attempt four below adds OTA1's tail and Miller capacitors). Over the corners that netlist gave:
 
 ======  ==================================  ==================================
 corner  -40 C                               85 C
@@ -279,7 +279,7 @@ present netlist, OTA2's pair 1570/3.7                    45.5 uV     pm_dm_int2 
 and sink device 80/40 (four 80/10 in series)             45.0 uV     not kept: sink gate area doubled again and the core redrawn
 =======================================================  ==========  ==============================================================
 
-The table above was run on the ten-finger cells with each corner's own capacitor end. The present netlist (thirteen-finger cells, sinks 40/20, the drawn core extracted) runs with both capacitor ends in the sign-off run, and cap bcs is the worse end everywhere:
+The table above was run on the ten-finger cells with each corner's own capacitor end. The netlist of attempt three (thirteen-finger cells, sinks 40/20, the drawn core extracted) ran with both capacitor ends in the sign-off run of its commit, and cap bcs was the worse end everywhere:
 
 ======  ===========  ===========
 corner  -40 C        85 C
@@ -291,16 +291,35 @@ sf      40.09 uVrms  39.56 uVrms
 fs      38.58 uVrms  37.85 uVrms
 ======  ===========  ===========
 
-The row misses at ss at both temperatures and at sf, -40 C, by at most 0.9 uVrms. The ss corner with cap bcs is the crossing that the second review named (C2): the trim answers the smaller capacitors with a larger R at the slow corner. Two more changes were run on copies of the present netlist at sf, -40 C:
+The row misses at ss at both temperatures and at sf, -40 C, by at most 0.9 uVrms. The ss corner with cap bcs is the crossing that the second review named (C2): the trim answers the smaller capacitors with a larger R at the slow corner. Two more changes were run on copies of that netlist at sf, -40 C:
 
 ===========================================================  ==========  ==========================================================
-change from the present netlist                              sf, -40 C   result
+change from attempt three's netlist                         sf, -40 C   result
 ===========================================================  ==========  ==========================================================
 OTA1 first-stage loads 20/40 and CMFB diodes alike           39.88 uV    not kept: pm_cm_int1 58.0 deg, for 0.2 uV
 OTA1 tail 4 uA (sixteen units), CMFB diodes at 1/16          38.59 uV    not kept: pm_cm_int1 51.7 deg at sf
 ===========================================================  ==========  ==========================================================
 
-The larger tail raises the pair's gm, and with it the common-mode loop's gain, through the loads' mirror ratio. A CMFB whose gain stays put at the larger tail (a longer CMFB pair costs tail headroom at ss) was not found in the time, so the noise row stays open.
+The larger tail raises the pair's gm, and with it the common-mode loop's gain, through the loads' mirror ratio.
+
+Attempt four takes the tail to 4 uA and scales the CMFB tail with it (0.33 uA), so each CMFB diode keeps 1/12 of a load's current and keeps its size. On the present netlist at ss, 85 C, cap bcs (the worst point of the sign-off run) the split of the noise power was: sink degeneration 33.6 percent, cells 26.3, OTA1's pair 17.1 and its other devices 11.5, sink devices 7.2, OTA2 4.3 (``noise --corner ss --schematic``); the pair's part there is mostly thermal, which falls as its gm rises. The larger gm also raises OTA1's unity-gain frequency, and the OTA loop bench with model loads (``BLOCK=ota1 benches/blocks/ota_loop.sh``) then gave pm_dm of 52.1 deg at ff and at ff, 85 C, 3.0 V, passives bcs. The Miller capacitors therefore grow from 30 to 40 pF (163 um square, bottom plates 0.21 pF), which puts gm/Cc back where it was. On the extracted core:
+
+============================  =============================  =============================
+point                         tail 4 uA, 30 pF               tail 4 uA, 40 pF (kept)
+============================  =============================  =============================
+noise, ss, 85 C, cap bcs      39.54 uVrms                    39.62 uVrms
+noise, ss, -40 C, cap bcs     39.46 uVrms                    39.52 uVrms
+noise, sf, -40 C, cap bcs     38.95 uVrms                    39.01 uVrms
+noise, sf, 85 C, cap bcs      38.43 uVrms                    38.50 uVrms
+pm_dm_int1 (least, ff)        60.5 deg                       67.6 deg
+pm_cm_int1 (least, sf)        61.2 deg                       67.8 deg
+pm_dm_int2 (least, ff)        58.0 deg                       58.0 deg
+OTA1 alone, pm_dm least      52.1 deg (ff)                  58.4 deg (ff and ff, 85 C, 3.0 V, bcs)
+idd at tt                     58.38 uA
+start-up, worst               0.265 ms (fs)
+============================  =============================  =============================
+
+Runs: ``noise --corner ss,sf``, ``stability`` at the five corners, ``supply --corner tt`` and ``startup`` at the five corners for the first column; ``noise --corner ss,sf``, ``stability`` at the five corners and the OTA loop bench at the five corners and the six crossings for the second. The row is met at ss and sf with 0.38 uVrms of room at ss, 85 C, cap bcs.
 
 The cells' own area is the lever that is left. Four times the area of each cell device at the same W/L halves the cells' share (722 to 364 uV2) and brings sf, -40 C to 40.3 uVrms, which the cell block's layout and VG start-up charge must then carry.
 
