@@ -1,7 +1,8 @@
 * filter, its driver, reference, trim pins and loads
 
 * trim bits, set by the trim search with alterparam and reset; the pins and the nodeset follow them
-.param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=0 trim_b4=0
+* nodeset_trim picks the nodeset of the trim's 27 C and 3.3 V while the search runs
+.param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=0 trim_b4=0 nodeset_trim=0
 
 .include ../spice/lpf.spice
 .include nodeset.inc

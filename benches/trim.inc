@@ -3,11 +3,13 @@
 * with that code's trim DAC levels on the run's own process corner (about 30 iterations instead
 * of some 1700 of gmin stepping); reset also drops every alter and option, so each code sets
 * 27 C, 3.3 V and its pin levels again, and the last reset restores the corner's own conditions
+* and, with nodeset_trim cleared, the nodeset of those conditions
 .control
 * the search brackets -3.01 dB between two neighbouring codes, stepping by the slope seen so far
 * it needs a gain that rises with code, which the trim bench checks over all 32 codes
 * every analysis makes a new current plot, so the search keeps its vectors in const
 setplot const
+alterparam nodeset_trim = 1
 let target = -3.01
 let gains = vector(32) * 0
 let known = vector(32) * 0
@@ -173,5 +175,6 @@ alterparam trim_b1 = $&b1
 alterparam trim_b2 = $&b2
 alterparam trim_b3 = $&b3
 alterparam trim_b4 = $&b4
+alterparam nodeset_trim = 0
 reset
 .endc

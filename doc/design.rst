@@ -373,7 +373,7 @@ Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A n
 Bench run time
 --------------
 
-From zero, an operating point of the filter takes dynamic gmin stepping, about 1700 Newton iterations and 7 to 15 s of a core (more on a loaded machine). ``benches/nodeset.py`` (``make nodeset``) therefore writes the operating point at 27 C, 3.3 V and code 16 for each process corner, on the core's schematic and on its extraction, into ``benches/nodeset.inc``. Its ``.if`` blocks pick the run's corner by the kit's corner parameter ``sg13g2_hv_nmos_dphibo``, and the nodes of the trim DAC follow the trim bits ``trim_b0`` to ``trim_b4`` of ``benches/fixture.inc``. The trim search sets each code with ``alterparam`` and ``reset``, so Newton starts from that code's seed on the run's own corner and converges in 15 to 30 iterations (about 1.5 s); the reset also brings back the corner's temperature and supply after the search. The analyses at a corner's own temperature and supply still start from the 27 C seed and step gmin.
+From zero, an operating point of the filter takes dynamic gmin stepping, about 1700 Newton iterations and 7 to 15 s of a core (more on a loaded machine). ``benches/nodeset.py`` (``make nodeset``) therefore writes seeds into ``benches/nodeset.inc``: the operating point at code 16 for each process corner at 27 C and 3.3 V, where the trim search runs, and at each sign-off corner's own temperature, supply and passives, each on the core's schematic and on its extraction. Its ``.if`` blocks pick the process corner by the kit's corner parameter ``sg13g2_hv_nmos_dphibo`` and the conditions by the supply and by ``nodeset_trim``, which the trim search sets while it runs; the nodes of the trim DAC follow the trim bits ``trim_b0`` to ``trim_b4`` of ``benches/fixture.inc``. The trim search sets each code with ``alterparam`` and ``reset``, so Newton starts from that code's seed and converges in 15 to 30 iterations (about 1.5 s); the last reset brings back the corner's own temperature, supply and seed. In ``offset --corner ss`` (two samples) and ``function --corner sf`` no analysis stepped gmin; a run at a corner's supply but at the other end of the temperature range, or at the other supply, still starts from an unsuited seed and steps gmin. A reset costs about 1.9 s, the netlist's parse.
 
 The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel; ``trim --corner ss`` took 2.4 minutes of wall time and 5.3 CPU minutes, about 4 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
 
@@ -385,12 +385,12 @@ Crossings
 =========================================  ===========  ==========  ========  ================  ================
 crossing                                   cell THD     corner      VG room   ota PM dm / cm    ota1 PM dm / cm
 =========================================  ===========  ==========  ========  ================  ================
-ss, -40 C, 3.0 V, passives bcs             -47.7 dB     1.983 kHz   0.214 V   68.9 / 69.5 deg   60.5 / 68.9 deg
-ff, 85 C, 3.6 V, passives wcs              -56.8 dB     1.847 kHz   0.642 V   77.0 / 73.2 deg   70.0 / 72.9 deg
-ff, 85 C, 3.0 V, passives bcs              -56.8 dB     1.865 kHz   0.382 V   64.5 / 69.8 deg   58.1 / 69.4 deg
-ff, -40 C, 3.0 V, passives bcs             -44.5 dB     2.089 kHz   0.467 V   69.5 / 69.0 deg   60.9 / 68.4 deg
-tt, 27 C, 3.3 V, passives bcs              -53.0 dB     1.995 kHz   0.519 V   66.1 / 69.9 deg   58.9 / 69.5 deg
-tt, 27 C, 3.3 V, passives wcs              -53.0 dB     1.999 kHz   0.326 V   80.3 / 73.4 deg   72.3 / 73.0 deg
+ss, -40 C, 3.0 V, passives bcs             -47.7 dB     1.986 kHz   0.214 V   68.9 / 69.5 deg   69.4 / 71.1 deg
+ff, 85 C, 3.6 V, passives wcs              -56.8 dB     1.849 kHz   0.642 V   77.0 / 73.2 deg   73.1 / 76.5 deg
+ff, 85 C, 3.0 V, passives bcs              -56.8 dB     1.867 kHz   0.382 V   64.5 / 69.8 deg   58.4 / 73.5 deg
+ff, -40 C, 3.0 V, passives bcs             -44.5 dB     2.094 kHz   0.467 V   69.5 / 69.0 deg   66.2 / 73.1 deg
+tt, 27 C, 3.3 V, passives bcs              -53.0 dB     1.999 kHz   0.519 V   66.1 / 69.9 deg   61.1 / 73.6 deg
+tt, 27 C, 3.3 V, passives wcs              -53.0 dB     2.002 kHz   0.326 V   80.3 / 73.4 deg   77.6 / 76.8 deg
 =========================================  ===========  ==========  ========  ================  ================
 
-Every block works at every crossing. The cell pair misses the THD limit of -46 dB at ff, -40 C and 3.0 V, as the filter does at ff and -40 C (section Linearity revision), and that case stands in the pending list. The cell-pair bench does not depend on the supply or on the capacitors, so its ff figures at 85 C agree. The OTA loop bench takes each corner's summing and common-mode levels from its own table, not from the filter, and it was run once, outside CI.
+Every block works at every crossing. The cell pair misses the THD limit of -46 dB at ff, -40 C and 3.0 V, as the filter does at ff and -40 C (section Linearity revision), and that case stands in the pending list. The cell-pair bench does not depend on the supply or on the capacitors, so its ff figures at 85 C agree. The OTA loop bench takes each corner's summing and common-mode levels from its own table, not from the filter. The table is from ``make crossings`` on the netlist with OTA1's 4 uA tail and 40 pF Miller capacitors, run once, outside CI.
