@@ -10,6 +10,13 @@ from command import BenchError, bench_deck, figure, run, signoff_inputs, simulat
 from noise_split import SplitError, read_sources, split  # noqa: E402
 
 
+def worse_end(results):
+    """The capacitor end with the larger input noise; the first listed on a tie."""
+    if not results:
+        raise BenchError("no noise figure to compare")
+    return max(results, key=results.get)
+
+
 def main():
     folder, header, netlist = signoff_inputs()
     results = {}
@@ -19,7 +26,7 @@ def main():
         print(f"input_{cap}_uvrms = {results[cap]:.5g}")
         print(f"code_{cap} = {figure(output, 'trim_code'):.0f}")
 
-    worse = max(results, key=results.get)
+    worse = worse_end(results)
     listing = folder / f"noise_{worse}" / "noise_sources.txt"
     if not listing.is_file():
         raise BenchError(f"the noise run wrote no {listing}")

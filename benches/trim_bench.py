@@ -121,6 +121,13 @@ def trim(folder, header, netlist, cap):
     return code, deck_code, step, corner_khz(folder, own_header, netlist, cap, code)
 
 
+def furthest_corner(corners):
+    """The corner frequency furthest from the nominal 2.00 kHz; the first listed on a tie."""
+    if not corners:
+        raise BenchError("no corner frequency to compare")
+    return max(corners, key=lambda value: abs(value - NOMINAL_KHZ))
+
+
 def main():
     folder, header, netlist = signoff_inputs()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -131,7 +138,7 @@ def main():
         print(f"deck_code_{cap} = {deck_code}")
         print(f"corner_{cap}_khz = {corner:.5g}")
         print(f"largest_step_{cap}_db = {step:.4g}")
-    worst = max((corner for *_, corner in results.values()), key=lambda value: abs(value - NOMINAL_KHZ))
+    worst = furthest_corner([corner for *_, corner in results.values()])
     print(f"corner_khz = {worst:.5g}")
 
 

@@ -255,7 +255,7 @@ sf      45.5 uVrms (cells 722, sinks 688)   42.0 uVrms (cells 562, sinks 659)
 fs      38.2 uVrms (cells 519, sinks 501)   36.6 uVrms (cells 438, sinks 513)
 ======  ==================================  ==================================
 
-Runs: ``noise --corner C`` at each corner. The row is missed at sf at both temperatures and at ff at -40 C, and stays open.
+Runs: ``noise --corner C`` at each corner. That netlist missed the row at sf at both temperatures and at ff at -40 C.
 
 OTA1's pair did not fall as far as its area grew, because its noise and offset reach the output about twice as strongly at sf as at tt. The sensitivity bench at sf gives 21.7 from OTA1's input (10.4 at tt). At sf and ss, -40 C, the sink master, fed from the replica cell below the summing nodes, carries more than the signal cells can give, so the sink units leave saturation and the six units on a first summing node conduct more than its three cells. What is left of the pair's noise is then thermal, and area does not reduce it. The sinks' own floor is thermal noise of the degeneration, about 4kT I/Vr, and a larger drop Vr raises the summing nodes at ss, -40 C, where the trim then runs out of code. At ff, -40 C the sink devices' flicker noise is the larger part (503 uV2 of 978).
 
@@ -319,7 +319,19 @@ idd at tt                     58.38 uA
 start-up, worst               0.265 ms (fs)
 ============================  =============================  =============================
 
-Runs: ``noise --corner ss,sf``, ``stability`` at the five corners, ``supply --corner tt`` and ``startup`` at the five corners for the first column; ``noise --corner ss,sf``, ``stability`` at the five corners and the OTA loop bench at the five corners and the six crossings for the second. The row is met at ss and sf with 0.38 uVrms of room at ss, 85 C, cap bcs.
+Runs: ``noise --corner ss,sf``, ``stability`` at the five corners, ``supply --corner tt`` and ``startup`` at the five corners for the first column; ``noise --corner ss,sf``, ``stability`` at the five corners and the OTA loop bench at the five corners and the six crossings for the second. The sign-off run (``.ci/run`` on a clean clone, drawn core extracted) then gave, with cap bcs the worse end everywhere:
+
+======  ===========  ===========
+corner  -40 C        85 C
+======  ===========  ===========
+tt      36.74 uVrms  36.54 uVrms
+ss      39.52 uVrms  39.60 uVrms
+ff      37.83 uVrms  37.14 uVrms
+sf      39.01 uVrms  38.48 uVrms
+fs      37.85 uVrms  37.18 uVrms
+======  ===========  ===========
+
+The row is met at every corner, with 0.40 uVrms of room at ss, 85 C. In the same run idd is 57.89 uA at tt, the least phase margins 67.6 deg (pm_dm_int1, ff), 67.8 deg (pm_cm_int1, sf) and 58.0 deg (pm_dm_int2, ff), and offset 3.37 mV sigma at sf.
 
 The cells' own area is the lever that is left. Four times the area of each cell device at the same W/L halves the cells' share (722 to 364 uV2) and brings sf, -40 C to 40.3 uVrms, which the cell block's layout and VG start-up charge must then carry.
 
@@ -375,7 +387,9 @@ Bench run time
 
 From zero, an operating point of the filter takes dynamic gmin stepping, about 1700 Newton iterations and 7 to 15 s of a core (more on a loaded machine). ``benches/nodeset.py`` (``make nodeset``) therefore writes seeds into ``benches/nodeset.inc``: the operating point at code 16 for each process corner at 27 C and 3.3 V, where the trim search runs, and at each sign-off corner's own temperature, supply and passives, each on the core's schematic and on its extraction. Its ``.if`` blocks pick the process corner by the kit's corner parameter ``sg13g2_hv_nmos_dphibo`` and the conditions by the supply and by ``nodeset_trim``, which the trim search sets while it runs; the nodes of the trim DAC follow the trim bits ``trim_b0`` to ``trim_b4`` of ``benches/fixture.inc``. The trim search sets each code with ``alterparam`` and ``reset``, so Newton starts from that code's seed and converges in 15 to 30 iterations (about 1.5 s); the last reset brings back the corner's own temperature, supply and seed. In ``offset --corner ss`` (two samples) and ``function --corner sf`` no analysis stepped gmin; a run at a corner's supply but at the other end of the temperature range, or at the other supply, still starts from an unsuited seed and steps gmin. A reset costs about 1.9 s, the netlist's parse.
 
-The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel; ``trim --corner ss`` took 2.4 minutes of wall time and 5.3 CPU minutes, about 4 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
+The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and the 32 codes of each in two runs of sixteen side by side; ``trim --corner ss`` took 1.5 minutes of wall time and 6 CPU minutes, about 3.5 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
+
+The whole ``.ci/run`` on a clean clone took 24 minutes of wall time and 179 CPU minutes on 8 cores with the extracted core, within the 30-minute aim; the filter's spec check took 1349 s of it.
 
 Crossings
 ---------

@@ -69,7 +69,7 @@ First review
      - The whole sign-off run sits at the 30-minute aim.
      - medium
      - Runs of about a minute a corner; codes set by altering the TRIM sources; a bisection trim search.
-     - Benches take 35 to 90 s at tt. The trim bench takes 424 s at tt, because every AC analysis after the first falls back to gmin stepping (open, see ``doc/failures.rst``). CI time is in the README.
+     - Benches take 35 to 90 s at tt. The trim bench took 424 s at tt, because every AC analysis after the first fell back to gmin stepping. With seeds for each process corner, code and sign-off corner (``doc/failures.rst``, Operating points in gmin stepping), ``.ci/run`` took 24 minutes of wall time and 179 CPU minutes on 8 cores with the extracted core (met).
 
 Second review
 -------------
@@ -92,7 +92,7 @@ Second review
      - The worst noise corner, ss at 85 C and 3.0 V with cap bcs, is neither budgeted nor simulated.
      - high
      - The noise bench trims and measures with cap_cmim at both ends at each corner and both temperatures, and prints the worse, so ss at 85 C with cap bcs is run.
-     - ``noise`` in the sign-off run: 40.88 uVrms at ss, 85 C, cap bcs, the worst point of the row (open).
+     - ``noise`` in the sign-off run: 40.88 uVrms at ss, 85 C, cap bcs, the worst point of the row, and 39.60 uVrms there after OTA1's tail went to 4 uA (met, L2).
    * - C3
      - Offset runs only at tt, while the sinks match worst at ss and -40 C.
      - medium
@@ -137,7 +137,7 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
      - Noise is 43 to 57 uVrms over the corners, and its split moves with the corner (sinks at tt, OTA1's pair at sf).
      - high
      - OTA1 as a block of its own with a 2560/5 pair, OTA2 with 1570/3.7, CMFB input devices two in series, sink units of 40/20 over twelve 4/10 fingers (four times the area at the same ratio), and the thirteen-finger cells' larger area.
-     - ``noise`` in the sign-off run, both cap_cmim ends at both temperatures: 40.88 uVrms at ss, 85 C and 40.77 at ss, -40 C, 40.09 at sf, -40 C, all with cap bcs (open), 37.0 to 39.6 uVrms at every other point. The remaining gap comes from the sinks' saturation (L3).
+     - ``noise`` in the sign-off run, both cap_cmim ends at both temperatures: 40.88 uVrms at ss, 85 C and 40.77 at ss, -40 C, 40.09 at sf, -40 C, all with cap bcs (open), 37.0 to 39.6 uVrms at every other point. With OTA1's tail at 4 uA (L2) the sign-off run gives 36.5 to 39.60 uVrms, the worst at ss, 85 C, cap bcs (met).
    * - D3
      - The schematic nets carry no estimated wire loads.
      - medium
@@ -162,7 +162,7 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
      - The trim bench takes 424 s a corner.
      - medium
      - The in-deck search steps by the measured gain slope (three AC analyses at tt instead of six), every trimmed bench skips straight to gmin stepping, and the trim bench runs its two capacitor ends in parallel.
-     - ``trim`` at tt: 3.3 minutes of wall time, 7 CPU minutes (open against the two-minute aim, listed as ``trim_bench_time``). A trimmed bench at tt runs three AC analyses in its search.
+     - ``trim`` at tt: 3.3 minutes of wall time, 7 CPU minutes with gmin stepping on every code. With a seed for each code and process corner and the 32 codes in two runs of sixteen, ``trim --corner ss`` took 1.5 minutes of wall time and 6 CPU minutes (met). A trimmed bench runs three to five AC analyses in its search.
    * - D8
      - The start-up bench holds the TRIM pins at their full level while VDD ramps.
      - low
@@ -234,8 +234,8 @@ The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block wi
    * - L2
      - Noise at sf, -40 C, 3.0 V, cap bcs is 40.09 uVrms against 40 (and, in the sign-off run afterwards, 40.88 at ss, 85 C), while the change's tables came from an earlier netlist.
      - high
-     - OTA1's tail at 4 uA was tried twice. With its CMFB diodes scaled it cut the noise to 38.6 uVrms and dropped pm_cm_int1 to 51.7 deg at sf. With its CMFB tail scaled the reviewer saw 38.95 uVrms and pm_dm_int1 of 61.1 deg at ff, but its start-up was not shown. Neither was kept.
-     - ``noise`` at every corner in the sign-off run (open, ``doc/design.rst``, section Noise).
+     - OTA1's tail at 4 uA was tried twice. With its CMFB diodes scaled it cut the noise to 38.6 uVrms and dropped pm_cm_int1 to 51.7 deg at sf, and was not kept. With its CMFB tail scaled (0.33 uA) the reviewer saw 38.95 uVrms and pm_dm_int1 of 61.1 deg at ff; this one is kept, with OTA1's Miller capacitors at 40 pF, which put gm/Cc back where the 3 uA tail had it (OTA1 alone gave pm_dm of 52.1 deg at ff with 30 pF).
+     - ``noise`` at every corner in the sign-off run: 39.60 uVrms at ss, 85 C, cap bcs, the worst (met). ``stability`` there: pm_dm_int1 67.6 deg at ff, pm_cm_int1 67.8 deg at sf. ``startup`` 0.19 to 0.26 ms, ``idd`` 57.89 uA. ``make crossings``: OTA1 alone 58.4 deg at ff, 85 C, 3.0 V, passives bcs, the least.
    * - L3
      - The sink units are out of saturation at every corner. At sf, -40 C the summing node sits at 0.298 V and VSREF at 0.210 V, each unit conducts about 5 uS, and OTA1's gain to the output is 18.5 instead of about 8.7 with saturated sinks. A unit reaches 99 percent of its master's current only above about 0.335 V, so the comment that it saturates at 0.13 V was wrong.
      - medium
@@ -254,8 +254,8 @@ The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block wi
    * - L6
      - An offset sample takes about 79 CPU seconds, so the 150 samples alone take about 25 minutes on 8 cores, and the whole sign-off run exceeds the 30-minute aim.
      - medium
-     - The trim search now takes three to five AC analyses. Seeding each code from the previous solution was not found in ngspice, because every operating point restarts from the nodeset. The CI time is recorded in the README.
-     - The sign-off run's wall time in the README.
+     - The trim search now takes three to five AC analyses. Seeding each code from the previous solution was not found in ngspice, because every operating point restarts from the nodeset; instead the nodeset holds each process corner's operating point at the trim's conditions and at the sign-off corner's own, with the trim DAC's nodes following the code, and the search sets each code by ``alterparam`` and ``reset``.
+     - ``offset --corner ss``: about 35 s a sample with no gmin stepping. ``.ci/run``: 24 minutes of wall time and 179 CPU minutes on 8 cores (met, README).
    * - L7
      - Several figures in the change did not add up: the noise budget column sums to 1500 uV2, the DAC's share of supply current used the old offset, the four-times-area cell should be twenty-six 7.6/10 fingers, and the ss and sf codes were 29 and 7.
      - low

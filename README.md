@@ -23,26 +23,26 @@ Every figure below is from the whole `signoff run` of both configurations on a c
 
 | row | limit | worst | where | room | status |
 |---|---|---|---|---|---|
-| function_tt | -3.28 to -2.76 dB | -2.875 dB | tt | 0.12 dB | met |
-| function | -7.2 to -1.2 dB | -2.855 dB | sf | 1.65 dB (-4.25 dB at fs, 2.95 dB from the lower limit) | met |
-| trim | 1.94 to 2.06 kHz | 1.9884 kHz | sf and fs | 0.048 kHz | met |
-| drift | 1.40 to 2.60 kHz | 1.564 kHz | ss, 85 C, 3.0 V | 0.164 kHz | met |
+| function_tt | -3.28 to -2.76 dB | -2.980 dB | tt | 0.22 dB | met |
+| function | -7.2 to -1.2 dB | -2.843 dB | sf | 1.64 dB (-4.23 dB at fs, 2.97 dB from the lower limit) | met |
+| trim | 1.94 to 2.06 kHz | 2.015 kHz | ff | 0.045 kHz | met |
+| drift | 1.40 to 2.60 kHz | 1.566 kHz | ss, 85 C, 3.0 V | 0.166 kHz | met |
 | vg_room (project's own) | at least 0 V | 0.028 V | ss, 85 C, 3.0 V | 0.028 V | met, see dac_headroom in pending |
-| thd | at most -46 dB | -44.17 dB | ff, -40 C | -1.83 dB | open (met at tt, ss and fs) |
-| thd_stretch | at most -55 dB | -44.17 dB | ff, -40 C | | stretch, not met |
-| noise | at most 40 uVrms | 40.88 uVrms | ss, 85 C, cap bcs | -0.88 uVrms | open |
-| offset | at most 8 mV sigma | 3.4 mV | sf, 30 samples | 4.6 mV | met at every corner |
-| pm_dm_int1 | at least 55 deg | 66.8 deg | ff | 11.8 deg | met |
-| pm_cm_int1 | at least 55 deg | 61.4 deg | sf | 6.4 deg | met |
-| pm_dm_int2 | at least 55 deg | 58.1 deg | ff | 3.1 deg | met |
+| thd | at most -46 dB | -44.20 dB | ff, -40 C | -1.80 dB | open (met at tt, ss and fs) |
+| thd_stretch | at most -55 dB | -44.20 dB | ff, -40 C | | stretch, not met |
+| noise | at most 40 uVrms | 39.60 uVrms | ss, 85 C, cap bcs | 0.40 uVrms | met |
+| offset | at most 8 mV sigma | 3.37 mV | sf, 30 samples | 4.63 mV | met at every corner |
+| pm_dm_int1 | at least 55 deg | 67.6 deg | ff | 12.6 deg | met |
+| pm_cm_int1 | at least 55 deg | 67.8 deg | sf | 12.8 deg | met |
+| pm_dm_int2 | at least 55 deg | 58.0 deg | ff | 3.0 deg | met |
 | pm_cm_int2 | at least 55 deg | 64.0 deg | sf | 9.0 deg | met |
-| idd | at most 60 uA | 57.29 uA | tt | 2.71 uA | met |
-| startup | at most 2 ms | 0.262 ms | fs | 1.74 ms | open: ss and sf did not finish within 30 minutes |
-| input_current (project's own) | at most 8.5 uA | 7.75 uA | ff | 0.75 uA | met |
+| idd | at most 60 uA | 57.89 uA | tt | 2.11 uA | met |
+| startup | at most 2 ms | 0.264 ms | fs | 1.74 ms | met |
+| input_current (project's own) | at most 8.5 uA | 7.76 uA | ff | 0.74 uA | met |
 | model | -3 to 3 % | | | | not built |
 | cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | open |
 
-The run of `.ci/run` on a clean clone of the netlist above took 83 minutes of wall time on 8 cores, 30 of them in the start-up bench at ss and sf, which did not finish, so `signoff run signoff/lpf.toml` ended in SIGNOFF FAIL with that row as its only unlisted item. The row now stands in `signoff/pending`, with which both configurations end in SIGNOFF OPEN: every item that fails stands in `signoff/pending`, with the Python model, the area figure, two planted faults and two open design faults from the review (the DAC's headroom and the sinks' saturation). The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. The design's levels and budgets are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
+The run of `.ci/run` on a clean clone of the netlist above took 24 minutes of wall time and 179 CPU minutes on 8 cores (`/usr/bin/time -v`), within the 30-minute aim; the filter's spec check took 1349 s of it and the planted faults 38 s. Both configurations end in SIGNOFF OPEN: every item that fails stands in `signoff/pending`, which holds the THD rows at ff and sf, -40 C, the Python model, the area figure, two planted faults and two open design faults from the review (the DAC's headroom and the sinks' saturation). The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. The design's levels and budgets are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
 
 ## Sign-off
 
@@ -52,7 +52,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | command | what it does |
 |---|---|
-| `make test` | the unit tests (trim procedure, noise split, rule measures), the core's layout, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
+| `make test` | the unit tests (trim procedure, noise split, the benches' worst picks and readers, nodeset templates, rule measures), the core's layout, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
 | `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then a results table |
 | `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` |
 | `make layout-check` | KLayout DRC (main and extra rules), `layout/rules.py`, Magic extraction and netgen on the core |
@@ -61,7 +61,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make shape` | the trimmed response against the ideal Butterworth at the five corners (outside CI) |
 | `make ota` | each OTA block's own loop and DC benches with model loads at the five corners |
 | `make pwell` | the isolated p-well device check |
-| `make nodeset` | renews `benches/nodeset.inc` after a netlist change |
+| `make nodeset` | extracts the drawn core and renews the operating-point seeds in `benches/nodeset.inc` after a netlist or layout change |
 
 Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME.
 
