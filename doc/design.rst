@@ -294,7 +294,7 @@ fs      38.58 uVrms  37.85 uVrms
 The row misses at ss at both temperatures and at sf, -40 C, by at most 0.9 uVrms. The ss corner with cap bcs is the crossing that the second review named (C2): the trim answers the smaller capacitors with a larger R at the slow corner. Two more changes were run on copies of that netlist at sf, -40 C:
 
 ===========================================================  ==========  ==========================================================
-change from attempt three's netlist                         sf, -40 C   result
+change from attempt three's netlist                          sf, -40 C   result
 ===========================================================  ==========  ==========================================================
 OTA1 first-stage loads 20/40 and CMFB diodes alike           39.88 uV    not kept: pm_cm_int1 58.0 deg, for 0.2 uV
 OTA1 tail 4 uA (sixteen units), CMFB diodes at 1/16          38.59 uV    not kept: pm_cm_int1 51.7 deg at sf
@@ -314,7 +314,7 @@ noise, sf, 85 C, cap bcs      38.43 uVrms                    38.50 uVrms
 pm_dm_int1 (least, ff)        60.5 deg                       67.6 deg
 pm_cm_int1 (least, sf)        61.2 deg                       67.8 deg
 pm_dm_int2 (least, ff)        58.0 deg                       58.0 deg
-OTA1 alone, pm_dm least      52.1 deg (ff)                  58.4 deg (ff and ff, 85 C, 3.0 V, bcs)
+OTA1 alone, pm_dm least       52.1 deg (ff)                  58.4 deg (ff; ff, 85 C, 3.0 V)
 idd at tt                     58.38 uA
 start-up, worst               0.265 ms (fs)
 ============================  =============================  =============================
@@ -364,8 +364,7 @@ Response shape
 
 The shape bench (``benches/shape.sp``) trims the filter, sweeps it from 10 Hz to 1 MHz and compares it with an ideal second-order Butterworth that has the same -3.01 dB point. It prints the largest deviation up to twice the corner, the peaking and the highest level from twenty times the corner (where the ideal response is 52 dB down) to 1 MHz, all relative to the 10 Hz gain.
 
-======  ======================  ==========  ==========
-
+======  ======================  ==========  =================
 corner  deviation to 2 f0       peaking     highest stopband
 ======  ======================  ==========  =================
 tt      0.74 dB                 0.069 dB    -48.5 dB
@@ -380,7 +379,7 @@ Runs: ``shape --corner tt`` and ``shape --corner ff,ss,sf,fs``, schematic. The r
 Estimated wire loads
 --------------------
 
-Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A net between blocks is taken as 500 um of Metal2 at 0.1 fF/um (area and fringe from the kit's Magic extraction rules, 18 aF/um2 and 35 aF/um per edge, with as much again for coupling), which gives 50 fF on each of them in ``lpfbody``. The integrating capacitors' bottom plates on Metal5 add 7.1 aF/um2 and 27.5 aF/um to substrate, which the kit's cap_cmim model leaves out: 0.85 pF on each OTA1 output and 1.67 pF on each filter output. Every net inside the OTAs and the tuning block carries 20 fF (200 um at the same 0.1 fF/um), and the Miller capacitors' bottom plates add 0.16 pF each. The inner nodes of a series stack of fingers are shared diffusion, not wires, and carry none. The drawn core loses its estimated loads, because its extracted netlist carries its own wiring.
+Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A net between blocks is taken as 500 um of Metal2 at 0.1 fF/um (area and fringe from the kit's Magic extraction rules, 18 aF/um2 and 35 aF/um per edge, with as much again for coupling), which gives 50 fF on each of them in ``lpfbody``. The integrating capacitors' bottom plates on Metal5 add 7.1 aF/um2 and 27.5 aF/um to substrate, which the kit's cap_cmim model leaves out: 0.85 pF on each OTA1 output and 1.67 pF on each filter output. Every net inside the OTAs and the tuning block carries 20 fF (200 um at the same 0.1 fF/um), and the Miller capacitors' bottom plates add 0.16 pF each in OTA2 and 0.21 pF each in OTA1. The inner nodes of a series stack of fingers are shared diffusion, not wires, and carry none. The drawn core loses its estimated loads, because its extracted netlist carries its own wiring.
 
 Bench run time
 --------------
