@@ -223,7 +223,7 @@ bias: PMOS reference line                                  1.0 uA
 measured (``supply --corner tt``)                          58.2 uA
 =========================================================  =========
 
-The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan. The split is for the ten-finger cells. With thirteen fingers (section Linearity revision) the supply bench gives 57.3 uA, and each input pin takes 4.91 uA.
+The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan. The split is for the ten-finger cells. With thirteen fingers (section Linearity revision) the supply bench gives 57.3 uA, and each input pin takes 4.91 uA. OTA1's tail at 4 uA and its CMFB tail at 0.33 uA (section Noise, attempt four) add 1.1 uA to the first stages; the sign-off run gives 57.89 uA at tt, at code 12.
 
 Noise
 ~~~~~
