@@ -250,13 +250,14 @@ def main():
         f"* kit's {SELECTOR} and the supply; the trim DAC's nodes follow trim_b0 to trim_b4. "
         + (f"The extracted core's nodes come from {extracted.name}." if extracted else "No extracted core was given."),
         "* It only seeds Newton, so regenerate it (make nodeset) after a netlist or layout change",
-        f".param nodeset_own={{!nodeset_trim && ({own_test or '0'})}}",
-        ".if (nodeset_own)",
     ]
-    lines += by_process(selectors, blocks("own", own))
-    lines.append(".else")
+    if own:
+        lines += [f".param nodeset_own={{!nodeset_trim && ({own_test})}}", ".if (nodeset_own)"]
+        lines += by_process(selectors, blocks("own", own))
+        lines.append(".else")
     lines += by_process(selectors, blocks("trim", PROCESSES))
-    lines.append(".endif")
+    if own:
+        lines.append(".endif")
     target.write_text("\n".join(lines) + "\n")
     schematic = solved[("trim", "tt", False)]
     extra = len(set(solved.get(("trim", "tt", True), {})) - set(schematic))

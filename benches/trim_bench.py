@@ -25,8 +25,11 @@ GAIN_AGREEMENT_DB = 0.01
 
 
 def set_code(code):
-    """Control lines that set a code's bits; the reset re-reads the nodeset for that code."""
-    return "\n".join([*(f"alterparam trim_b{bit} = {code >> bit & 1}" for bit in range(5)), "reset"])
+    """Control lines that set a code's bits, whose reset re-reads the nodeset for that code, then
+    drive the pins at the deck's 3.3 V supply, whatever supply the header's vdd parameter holds."""
+    bits = [code >> bit & 1 for bit in range(5)]
+    return "\n".join([*(f"alterparam trim_b{bit} = {level}" for bit, level in enumerate(bits)), "reset",
+                      *(f"alter vtrim{bit} {3.3 * level}" for bit, level in enumerate(bits))])
 
 
 def deck(header, netlist, control, after=""):

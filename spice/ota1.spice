@@ -4,9 +4,10 @@
 * bias mirrors
 * four 2u/10u fingers at 0.25 uA each set the unit for the tail and cmfb mirrors
 xmpb IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=3.2p ad=3.2p ps=19.2u pd=19.2u
-* sixteen units give the 4 uA tail, for the pair's thermal noise, the largest share of OTA1's at ss
+* sixteen units give the 4 uA tail: more gm in the pair against OTA1's noise, 28 percent of the
+* filter's noise power at ss, 85 C with the 3 uA tail, most of it thermal
 xmpt tail IBIAS VDD VDD sg13_hv_pmos w=32u l=10u ng=16 as=12.8p ad=12.8p ps=76.8u pd=76.8u
-* a third of a unit more than one gives the 0.33 uA cmfb tail, so each cmfb diode keeps 1/12 of a load's current
+* 4/3 of a unit gives the 0.33 uA cmfb tail, so each cmfb diode keeps 1/12 of a load's current at the 4 uA tail
 xmpc ctail IBIAS VDD VDD sg13_hv_pmos w=2.67u l=10u ng=1 as=1.07p ad=1.07p ps=6.14u pd=6.14u
 
 * input pair
