@@ -42,7 +42,7 @@ Every figure below is from the whole `signoff run` of both configurations on a c
 | model | -3 to 3 % | | | | not built |
 | cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | open |
 
-The run of `.ci/run` on a clean clone of the netlist above took 24 minutes of wall time and 179 CPU minutes on 8 cores (`/usr/bin/time -v`), within the 30-minute aim; the filter's spec check took 1349 s of it and the planted faults 38 s. Both configurations end in SIGNOFF OPEN: every item that fails stands in `signoff/pending`, which holds the THD rows at ff and sf, -40 C, the Python model, the area figure, two planted faults and two open design faults from the review (the DAC's headroom and the sinks' saturation). The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. The design's levels and budgets are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
+The run of `.ci/run` on a clean clone of the netlist above took 24 minutes of wall time and 179 CPU minutes on 8 cores (`/usr/bin/time -v`), within the 30-minute aim; the filter's spec check took 1349 s of it and the planted faults 38 s. Both configurations end in SIGNOFF OPEN: every item that fails stands in `signoff/pending`, which holds the THD rows at ff and sf, -40 C, the Python model, the area figure, the planted model fault and two open design faults from the review (the DAC's headroom and the sinks' saturation). The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. The design's levels and budgets are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
 
 ## Sign-off
 
