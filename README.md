@@ -48,10 +48,20 @@ The run of `.ci/run` on a clean clone of the netlist above took 24 minutes of wa
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs every bench at the five locked corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
+## Set-up
+
+Two commands, run as root from the project's root, set up a fresh Debian machine that already has `signoff`, ngspice and the ihp-sg13g2 kit:
+
+    apt-get update && apt-get install -y make python3 python3-pip git
+    python3 -m pip install --break-system-packages .
+
+The second installs the package `pearl_trim` with numpy and scipy, and the command `pearl-trim-code`. Debian 12 and later mark the system Python as externally managed, which is why pip needs `--break-system-packages`. An editable install (`-e .`) suits work on the package, and the extra `plots` (`.[plots]`) adds matplotlib.
+
 ## Use
 
 | command | what it does |
 |---|---|
+| `pearl-trim-code gains.csv` | the production trim procedure: reads the measured 2 kHz gain of each code (a CSV file with the header code,gain_db) and prints the code nearest -3.01 dB, like `python3 -m pearl_trim.trim gains.csv` in the tree |
 | `make test` | the unit tests (trim procedure, noise split, the benches' worst picks and readers, nodeset templates, rule measures), the core's layout, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
 | `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then a results table |
 | `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` |
@@ -63,11 +73,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make pwell` | the isolated p-well device check |
 | `make nodeset` | extracts the drawn core and renews the operating-point seeds in `benches/nodeset.inc` after a netlist or layout change |
 
-Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME.
-
-The production trim procedure reads the measured 2 kHz gain of each code and prints the code nearest -3.01 dB:
-
-    python3 -m pearl_trim.trim gains.csv
+Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` runs the two set-up commands and then `make test` with an empty HOME.
 
 ## Files
 
