@@ -1,0 +1,5 @@
+* area bench, a parameter split from its value
+
+.subckt top a b vss
+xm1 a b vss vss sg13_hv_nmos w= 10u l=4u ng=4
+.ends top
