@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff nodeset pwell layout layout-check layout-picture ota crossings shape
+.PHONY: setup results test unit signoff area records nodeset pwell layout layout-check layout-picture ota crossings shape
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -30,7 +30,19 @@ signoff: setup layout
 	signoff run signoff/lpf.toml || status=1; \
 	exit $$status
 
-test: unit signoff
+test: unit area signoff
+
+# the macro area, which the goals check cannot read from the area bench
+area: setup layout
+	signoff sim signoff/lpf.toml area --corner tt
+
+# the model's records at the five corners, outside ci: corner against code, thd, noise spectrum
+RECORD_CORNERS = tt ss ff sf fs
+records: setup layout
+	signoff sim signoff/lpf.toml records --corner $(shell echo $(RECORD_CORNERS) | tr ' ' ',') -j 3 --out build/records_run
+	@for corner in $(RECORD_CORNERS); do \
+		mkdir -p build/records/$$corner && cp build/records_run/spec/records/$$corner/*.csv build/records/$$corner/ || exit 1; \
+	done
 
 # seeds for every bench's operating point, on the core's schematic and on its extraction
 nodeset: setup layout

@@ -271,6 +271,8 @@ def main():
     print(f"offset_gain_ota2 = {offsets['ota2']:.4g}")
     print(f"offset_mv_per_na_node1 = {1e-6 * offsets['node1']:.4g}")
     print(f"offset_mv_per_na_node2 = {1e-6 * offsets['node2']:.4g}")
+    ideal = model.Biquad(cell=biquad.cell, levels=biquad.levels, c1=biquad.c1, c2=biquad.c2)
+    print(f"ideal_ota_khz = {ideal.corner_hz() / 1000:.5g}")
     print(f"transistor_khz = {transistor_hz / 1000:.5g}")
     print(f"model_khz = {model_hz / 1000:.5g}")
     print(f"corner_error_pct = {100 * (model_hz / transistor_hz - 1):.4g}")

@@ -376,6 +376,69 @@ fs      0.94 dB                 0.106 dB    -49.5 dB
 
 Runs: ``shape --corner tt`` and ``shape --corner ff,ss,sf,fs``, schematic. The response falls faster than the ideal between the corner and about four times the corner, and its small peaking shows a Q a little above 0.707. Both follow from the integrators' excess phase, which is largest at the slow, cold corner. Above the OTAs' unity-gain frequencies (about 200 kHz) the integrators no longer hold their summing nodes, and the input reaches the outputs through the cells and the integrating capacitors directly. The response therefore stops falling near -44 to -52 dB between 200 and 450 kHz, where the ideal filter is below -80 dB. A larger output-stage current would lower that floor, but the supply row leaves no room for it, so no size was changed. The stopband level is not a row of the specification, and the figures above are recorded for the integrator of the macro.
 
+Model
+-----
+
+``pearl_trim/model.py`` computes the trimmed biquad from its parts, and ``benches/model_bench.py`` (the model bench) gives it its parameters from short block runs at the sign-off corner, then holds its corner against the transistors' at the same code. The model reads its parameters from the file that the bench writes (``model_parameters.json`` in the run folder), and refuses a file with a missing section, a value that is not a finite number, a code outside 0 to 31 or a noise list out of step.
+
+Equations
+~~~~~~~~~
+
+A cell device with its body on its source is taken in strong inversion with a slope factor n, I = K/(2n) ((VG - VT)^2 - (VG - VT - n VD)^2), the source-referred form of the EKV model (C. C. Enz, F. Krummenacher, E. A. Vittoz, "An analytical MOS transistor model valid in all regions of operation and dedicated to low-voltage and low-current applications", 1995). The cell of "Voltage-controlled linear resistor" (section 1, equations (1) to (3)) then carries
+
+   I = K ((Ub - VT) U - n U^2 / 2) + K / (2n) (U - VT)^2
+
+with U the signal node's drop and Ub the triode gate's level, both above the summing node. With n = 1 the square terms cancel and g = K (Ub - 2 VT), the document's equation for R. With n above 1 they cancel only in the differential pair, and the conductance is
+
+   g = dI/dU = K ((U - VT)/n + Ub - VT - n U).
+
+Seen from the summing node with VG held, a cell conducts g + K U. The replica stack's level follows from one square law for each of its two levels, Ub = 2 VT + sqrt(2 n I / (2 K)) + sqrt(2 n I / (6 K)) for its two top and six bottom devices.
+
+The biquad is solved as a differential half circuit at each frequency. Summing node 1 takes R1 from the input, RQ from -V1 and R3 from -OUT, summing node 2 takes R2 from V1, each summing node also carries its cells' and sinks' own conductance to AC ground, and each integrating capacitor ties a summing node to the other side's output. Each OTA gives its output as A(s) times its summing node, with A(s) = A0 / ((1 + s/p1)(1 + s/p2)) and p1 = 2 pi fu / A0. With ideal OTAs this is the Tow-Thomas biquad of the architecture (Anti-alias filter macro: architecture, section Design), with f0 = sqrt(g2 g3 / (C1 C2)) / 2 pi, Q = 2 pi f0 C1 / gq and a DC gain of g1/g3. The corner is the -3.01 dB point below the 10 Hz gain, as ``benches/corner.inc`` measures it.
+
+The input-referred noise density is the sum, in power, of each summing node's differential noise current and each OTA's input-referred noise voltage, each taken through its own transfer to the output and divided by the input's, and integrated from 10 Hz to 2 kHz. The offset gains are the same transfers at DC. The THD record integrates the half circuit in time with ideal OTAs, C1 dV1/dt = f1(u) - f1(V1) - f1(OUT) and C2 dOUT/dt = f2(V1), where f is the odd part of the swept cell current about rest, (I(U0 + v) - I(U0 - v))/2, because the pair's even part does not reach the differential output.
+
+Block runs
+~~~~~~~~~~
+
+The model bench first runs the drift deck (trim at 27 C and 3.3 V, then the corner at the sign-off corner's own temperature and supply) and takes from it the held code, the transistors' corner and its whole operating point, which seeds the block decks. Each block deck under ``benches/model/`` then runs at the same corner.
+
+=============  ===================================================================  ======================================
+deck           what it holds                                                        parameters
+=============  ===================================================================  ======================================
+levels.sp      bias, tuning block and core at the held code, with the OTA outputs   VG, VCM, inputs, summing levels, stack
+               and the driver held at VCM by sources, as their common-mode loops     current, each summing node's
+               hold them; a differential test current at each summing node           conductance and noise current density
+cells.sp       the core with every port held, the R1 cell's current swept over      K, VT and n by least squares on dI/dU
+               0.1 V of drop and of gate level around the held code's levels
+caps.sp        the integrating capacitors at their designed sizes                   C1, C2 at the corner's cap_cmim end
+ota.sp         each OTA in its integrator, its summing node's conductance at its    A0, fu and p2 by a fit up to 40 kHz,
+               input, its feedback and the cells that it feeds at its output         input-referred noise density
+=============  ===================================================================  ======================================
+
+The capacitors come from their designed sizes (``C1_SIDE_UM`` and ``C2_SIDE_UM`` in the model), not from the netlist, so a netlist that departs from the design moves the transistors' corner but not the model's. The sinks' conductance is the summing node's measured conductance less the cells' own from the fitted K, VT and n.
+
+Agreement
+~~~~~~~~~
+
+The row ``model`` holds the model's corner within 3 percent of the transistors' at every corner. From ``signoff sim signoff/lpf.toml model --corner tt,ss,ff,sf,fs`` on the present netlist, drawn core extracted:
+
+======  ====  ==============  ==========  ============  ===========  ====================
+corner  code  transistors     model       error         ideal OTAs   sinks, node 1
+======  ====  ==============  ==========  ============  ===========  ====================
+tt      12    1.9859 kHz      1.9906 kHz  +0.24 %       2.0009 kHz   4.9 uS
+ss      29    1.9748 kHz      1.9831 kHz  +0.42 %       2.0438 kHz   34.7 uS
+ff      2     1.8881 kHz      1.8913 kHz  +0.17 %       1.8905 kHz   about 0
+sf      7     1.9869 kHz      2.0055 kHz  +0.94 %       2.0520 kHz   27.6 uS
+fs      18    1.7859 kHz      1.7832 kHz  -0.15 %       1.8030 kHz   10.3 uS
+======  ====  ==============  ==========  ============  ===========  ====================
+
+Each figure is at the corner's own temperature and supply, with the code trimmed at 27 C and 3.3 V, so the corners other than tt show the drift. Against ideal OTAs, the finite OTAs move the corner by +0.04 to -3.0 percent, most at the cold corners, where the summing nodes' conductance that the OTAs must hold is largest because of the sinks. The cell fit misses the swept slope by 0.1 to 0.9 percent rms over its span. The stack equation is 43 to 67 mV above the measured stack level, because its devices leave strong inversion at the bottom, so the model takes VG from the levels run and uses the equation only to explain it.
+
+At tt the model's offset gains are 8.72 from OTA1's input, 2.90 from OTA2's and 0.331 mV per nA at either summing node, against 8.79, 2.95 and 0.331 mV per nA from the sensitivity bench (``sensitivity --corner tt``, the transistors). The older figures of 10.4 and 3.5 in the section Output offset were run on an earlier netlist.
+
+The planted fault ``tests/faults/c2_length_slip.patch`` draws C2 at 436.1 um instead of 476.1 um. The trim then picks another code at the transistors, and the model, which keeps C2 as designed, misses their corner by -7.5 percent at tt and -7.7 percent at ff (``model --corner tt,ff`` on a patched copy), so the model row catches it.
+
 Estimated wire loads
 --------------------
 

@@ -229,7 +229,7 @@ The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block wi
    * - L1
      - At ss, 85 C, 3.0 V, passives wcs, code 29, VG is 2.872 V and the DAC gives 1.88 uA against 2.40 uA saturated (22 percent low), 5.6 percent low at -40 C. To stay within 1 percent the DAC needs VG at most 2.75 to 2.81 V, so the vg_room row's 0.1 V under VDD does not hold it, and the THD budget is about 0.09 V smaller than stated.
      - high
-     - None, for this reason: even a unit in weak inversion keeps only 1 - exp(-Vsd/UT) of its current, 96 percent at 0.1 V and 85 C, so no DAC output holds 1 percent within the vg_room row's 0.1 V; giving the DAC its 0.19 to 0.25 V takes 60 to 120 mV of VG at ss, 85 C, 3.0 V from the cells' window, the same budget that THD at -40 C already lacks (section Linearity revision). The loss acts only where VG nears VDD, and lowers VG and the corner there. Listed as ``dac_headroom``.
+     - None, for this reason: even a unit in weak inversion keeps only 1 - exp(-Vsd/UT) of its current, 96 percent at 0.1 V and 85 C, so no DAC output holds 1 percent within the vg_room row's 0.1 V; giving the DAC its 0.19 to 0.25 V takes 60 to 120 mV of VG at ss, 85 C, 3.0 V from the cells' window, the same budget that THD at -40 C already lacks (section Linearity revision). The loss acts only where VG nears VDD, and lowers VG and the corner there. Accepted: the drift row, which carries the loss, is met, so the fault is not in the pending list.
      - The reviewer's DAC deck (PB mirror, offset device and units at code 29, ss, VG swept) and ``drift`` at ss. The drift row is met in the sign-off run (1.566 kHz at ss, 85 C, 3.0 V, 0.166 kHz of room), with the DAC's loss in it.
    * - L2
      - Noise at sf, -40 C, 3.0 V, cap bcs is 40.09 uVrms against 40 (and, in the sign-off run afterwards, 40.88 at ss, 85 C), while the change's tables came from an earlier netlist.
@@ -239,8 +239,8 @@ The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block wi
    * - L3
      - The sink units are out of saturation at every corner. At sf, -40 C the summing node sits at 0.298 V and VSREF at 0.210 V, each unit conducts about 5 uS, and OTA1's gain to the output is 18.5 instead of about 8.7 with saturated sinks. A unit reaches 99 percent of its master's current only above about 0.335 V, so the comment that it saturates at 0.13 V was wrong.
      - medium
-     - None, for this reason: the master copies a replica cell at VSREF, so saturated units would pull each summing node down to VSREF, below their own 0.335 V; saturating them takes a summing node about 40 mV higher at sf, -40 C (0.298 V now) or a degeneration drop 40 mV smaller. The first takes VG room that THD at -40 C lacks (0.85 dB of room at tt and fs, out of reach at ff and sf); the second raises the degeneration's thermal noise, the largest share (34 percent at ss, 85 C). The doubled noise and offset gains are carried by the noise and offset rows instead. Listed as ``sink_saturation``.
-     - ``sensitivity`` at sf and the reviewer's sink deck at tt, sf and ss. In the sign-off run with OTA1's 4 uA tail: noise 39.60 uVrms at ss, 85 C (met), offset 3.37 mV sigma at sf (met), THD at -40 C -46.85 dB at tt and -46.88 dB at fs.
+     - None, for this reason: the master copies a replica cell at VSREF, so saturated units would pull each summing node down to VSREF, below their own 0.335 V; saturating them takes a summing node about 40 mV higher at sf, -40 C (0.298 V now) or a degeneration drop 40 mV smaller. The first takes VG room that THD at -40 C lacks (0.85 dB of room at tt and fs, out of reach at ff and sf); the second raises the degeneration's thermal noise, the largest share (34 percent at ss, 85 C). The doubled noise and offset gains are carried by the noise and offset rows instead. Accepted: those rows are met, so the fault is not in the pending list.
+     - ``sensitivity`` at sf and the reviewer's sink deck at tt, sf and ss. The model bench measures the sinks' conductance on each summing node at every corner (``sink1_us``: 4.9 uS at tt, 34.7 uS at ss, 27.6 uS at sf, about 0 at ff) and its corner, noise and offset gains include it. In the sign-off run with OTA1's 4 uA tail: noise 39.60 uVrms at ss, 85 C (met), offset 3.37 mV sigma at sf (met), THD at -40 C -46.85 dB at tt and -46.88 dB at fs.
    * - L4
      - The offset section mixed runs of two netlists.
      - low
