@@ -11,6 +11,9 @@ vdd vdd 0 {vdd}
 * klu gives wrong noise, so the default solver stays
 * one point per summary keeps each device's share for noise_split.py
 noise v(outp, outn) vsigp dec 40 10 2k 1
+setplot noise1
+set wr_vecnames
+wrdata noise_spectrum.txt inoise_spectrum
 setplot noise2
 print all > noise_sources.txt
 let input_uvrms = inoise_total * 1e6

@@ -30,6 +30,9 @@ echo "deviation_db = $&deviation_db"
 echo "peaking_db = $&peaking_db"
 echo "stopband_db = $&stopband_db"
 echo "stopband_excess_db = $&excess_db"
+set wr_vecnames
+set wr_singlescale
+wrdata response.txt relative real(ideal)
 .endc
 
 .end
