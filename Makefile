@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff nodeset pwell layout layout-check layout-picture ota crossings shape
+.PHONY: setup results test unit signoff nodeset pwell layout layout-check layout-picture ota crossings shape plots
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -75,3 +75,14 @@ crossings: setup layout
 # the trimmed response against the ideal butterworth at the five corners; no row uses it, so ci does not run it
 shape: setup layout
 	signoff sim signoff/lpf.toml shape --corner tt,ss,ff,sf,fs -j 2
+
+# datasheet plots
+# signoff sim exits 1 when a row misses its limit, as thd does at ff, -40 C, so make goes on past the thd and
+# noise runs; plots.py then refuses any run that left no figure or file.
+RECORDS ?= build/records
+plots: setup layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff sim signoff/lpf.toml shape --corner tt,ss,ff,sf,fs -j 3 --out build/plots/shape
+	-signoff sim signoff/lpf.toml thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85 -j 3 --out build/plots/thd
+	-signoff sim signoff/lpf.toml noise --corner tt,ss --at temp=85 -j 3 --out build/plots/noise
+	$(PYTHON) doc/plots.py --shape build/plots/shape --thd build/plots/thd --noise build/plots/noise --records $(RECORDS)

@@ -52,18 +52,19 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | command | what it does |
 |---|---|
-| `make test` | the unit tests (trim procedure, noise split, the benches' worst picks and readers, nodeset templates, rule measures), the core's layout, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
+| `make test` | the unit tests (trim procedure, noise split, the benches' worst picks and readers, nodeset templates, rule measures, plot readers), the core's layout, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
 | `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then a results table |
 | `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` |
 | `make layout-check` | KLayout DRC (main and extra rules), `layout/rules.py`, Magic extraction and netgen on the core |
 | `make layout-picture` | renews `doc/rarray_layout.png` |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside CI) |
 | `make shape` | the trimmed response against the ideal Butterworth at the five corners (outside CI) |
+| `make plots` | the datasheet's plots in `doc/` (response, THD against temperature, input noise density, corner against code) from shape, thd and noise runs in `build/plots/` (outside CI). The corner against code reads `build/records/CORNER/codes.csv` (or `RECORDS=folder`), and the script stops with a message while those tables are missing. |
 | `make ota` | each OTA block's own loop and DC benches with model loads at the five corners |
 | `make pwell` | the isolated p-well device check |
 | `make nodeset` | extracts the drawn core and renews the operating-point seeds in `benches/nodeset.inc` after a netlist or layout change |
 
-Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME.
+Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `make plots` also installs matplotlib for `python3`. `.ci/run` also installs the Debian packages (make, python3, pip, git) and numpy, and calls `make test` with an empty HOME.
 
 The production trim procedure reads the measured 2 kHz gain of each code and prints the code nearest -3.01 dB:
 
@@ -79,5 +80,5 @@ The production trim procedure reads the measured 2 kHz gain of each code and pri
 | tables/ | gm/ID tables of the sg13_hv devices and their generator |
 | layout/ | the resistor-cell core's layout script, the isolated p-well device, their check, the latch-up and wide-metal measures and the picture script |
 | signoff/ | the sign-off configurations (lpf, and rarray for the drawn core), the locked limits and the pending list |
-| doc/ | design notes, datasheet, review table and failure notes |
+| doc/ | design notes, datasheet, review table, failure notes, the datasheet's plots and their script |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
