@@ -71,8 +71,12 @@ def operating_point(path):
         name, equals, value = line.partition(" = ")
         if not equals:
             raise BenchError(f"{path}: unreadable line {line!r}")
-        if "#" not in name and not name.startswith("@"):
+        if "#" in name or name.startswith("@"):
+            continue
+        try:
             voltages[name.strip()] = float(value)
+        except ValueError:
+            raise BenchError(f"{path}: {name.strip()} is not a number: {value!r}") from None
     return voltages
 
 

@@ -16,9 +16,9 @@ from command import BenchError, run, signoff_inputs, simulate  # noqa: E402
 from model_bench import LEVELS_NETS, block_deck, measure, nodesets, read_columns  # noqa: E402
 from pearl_trim import model  # noqa: E402
 
-HOLD = 200e-6
+HOLD = 100e-6
 STEP = 1e-6
-EDGE = 50e-6
+EDGE = 10e-6
 AMPLITUDES = [0.2, 0.4, 0.6, 0.8, 1.0]
 FREQUENCIES = [100, 200, 500, 1000, 2000]
 ROW_AMPLITUDE = 0.8
@@ -29,10 +29,7 @@ SWING_STEP = 0.005
 
 
 def staircase():
-    """Trim pins that step through the codes, one code a hold time.
-
-    The edges take 50 us, because 1 and 10 us edges stopped the run on a time step too small.
-    """
+    """Trim pins that step through the codes, one code a hold time, with 10 us edges."""
     lines = []
     for bit in range(5):
         points = [f"0 {{vdd * {0}}}"]

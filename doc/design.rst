@@ -367,14 +367,14 @@ The shape bench (``benches/shape.sp``) trims the filter, sweeps it from 10 Hz to
 ======  ======================  ==========  =================
 corner  deviation to 2 f0       peaking     highest stopband
 ======  ======================  ==========  =================
-tt      0.74 dB                 0.069 dB    -48.5 dB
-ss      1.11 dB                 0.140 dB    -51.9 dB
-ff      0.53 dB                 0.037 dB    -44.2 dB
-sf      0.95 dB                 0.102 dB    -51.8 dB
-fs      0.94 dB                 0.106 dB    -49.5 dB
+tt      0.62 dB                 0.050 dB    -49.0 dB
+ss      0.99 dB                 0.114 dB    -51.3 dB
+ff      0.47 dB                 0.030 dB    -45.8 dB
+sf      0.81 dB                 0.078 dB    -51.1 dB
+fs      0.83 dB                 0.085 dB    -48.9 dB
 ======  ======================  ==========  =================
 
-Runs: ``shape --corner tt`` and ``shape --corner ff,ss,sf,fs``, schematic. The response falls faster than the ideal between the corner and about four times the corner, and its small peaking shows a Q a little above 0.707. Both follow from the integrators' excess phase, which is largest at the slow, cold corner. Above the OTAs' unity-gain frequencies (about 200 kHz) the integrators no longer hold their summing nodes, and the input reaches the outputs through the cells and the integrating capacitors directly. The response therefore stops falling near -44 to -52 dB between 200 and 450 kHz, where the ideal filter is below -80 dB. A larger output-stage current would lower that floor, but the supply row leaves no room for it, so no size was changed. The stopband level is not a row of the specification, and the figures above are recorded for the integrator of the macro.
+Run: ``shape --corner tt,ss,ff,sf,fs`` on the present netlist with the drawn core extracted (``make plots``, which also draws ``doc/response.png``). The response falls faster than the ideal between the corner and about four times the corner, and its small peaking shows a Q a little above 0.707. Both follow from the integrators' excess phase, which is largest at the slow, cold corner. Above the OTAs' unity-gain frequencies (about 200 kHz) the integrators no longer hold their summing nodes, and the input reaches the outputs through the cells and the integrating capacitors directly. The response therefore stops falling near -46 to -51 dB between about 100 and 450 kHz, where the ideal filter is below -80 dB. A larger output-stage current would lower that floor, but the supply row leaves no room for it, so no size was changed. The stopband level is not a row of the specification, and the figures above are recorded for the integrator of the macro.
 
 Model
 -----

@@ -172,3 +172,26 @@ class ParameterFiles(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Distortion(unittest.TestCase):
+
+    def curve(self, cubic=0.0):
+        drop = np.linspace(0.6, 1.4, 161)
+        current = IDEAL_CELL.current(drop, 2.2) - cubic * (drop - 1.0) ** 3
+        return model.PairCurve(drop, current, 1.0)
+
+    def test_square_law_pair_is_linear(self):
+        curve = self.curve()
+        self.assertLess(model.thd_db(curve, curve, 170e-12, 340e-12, 0.8, 500), -150)
+
+    def test_cubic_third_harmonic_rises_12_db_for_twice_the_amplitude(self):
+        curve = self.curve(cubic=1e-6)
+        low = model.thd_db(curve, curve, 170e-12, 340e-12, 0.4, 500)
+        high = model.thd_db(curve, curve, 170e-12, 340e-12, 0.8, 500)
+        self.assertAlmostEqual(high - low, 20 * math.log10(4), delta=0.3)
+
+    def test_swing_beyond_the_sweep_fails(self):
+        curve = self.curve(cubic=1e-6)
+        with self.assertRaises(model.ModelError):
+            model.thd_db(curve, curve, 170e-12, 340e-12, 2.0, 500)

@@ -24,6 +24,9 @@ eoutn outn 0 vcm 0 1
 .control
 * a dc sweep of the code steps gmin at every bit change, because an idle dac unit's drain floats,
 * so the code steps in time instead and each level is read at the end of its hold
+* a time step too small stopped the run at bit changes until every node had a 1 TOhm shunt
+* and the time-step control its loose truncation error, as in the start-up bench
+option rshunt=1e12 trtol=1
 save v(vg) v(vcm) v(vsref) v(s1p) v(s1n) v(s2p) v(s2n) v(inp) i(vstack)
 tran @step@ @stop@
 let code = 0
