@@ -37,12 +37,13 @@ area: setup layout
 	signoff sim signoff/lpf.toml area --corner tt
 
 # the model's records at the five corners, outside ci: corner against code, thd, noise spectrum
-RECORD_CORNERS = tt ss ff sf fs
+# at each corner's own conditions, at the trim's 27 C and 3.3 V, and at -40 C
+RECORD_CORNERS = tt,ss,ff,sf,fs
 records: setup layout
-	signoff sim signoff/lpf.toml records --corner $(shell echo $(RECORD_CORNERS) | tr ' ' ',') -j 3 --out build/records_run
-	@for corner in $(RECORD_CORNERS); do \
-		mkdir -p build/records/$$corner && cp build/records_run/spec/records/$$corner/*.csv build/records/$$corner/ || exit 1; \
-	done
+	signoff sim signoff/lpf.toml records --corner $(RECORD_CORNERS) -j 3 --out build/records_run/own
+	signoff sim signoff/lpf.toml records --corner $(RECORD_CORNERS) -j 3 --at temp=27 --at vdd=3.3 --out build/records_run/trim
+	signoff sim signoff/lpf.toml records --corner $(RECORD_CORNERS) -j 3 --at temp=-40 --out build/records_run/cold
+	$(PYTHON) benches/collect_records.py build/records_run build/records
 
 # seeds for every bench's operating point, on the core's schematic and on its extraction
 nodeset: setup layout
@@ -91,7 +92,7 @@ shape: setup layout
 # datasheet plots
 # signoff sim exits 1 when a row misses its limit, as thd does at ff, -40 C, so make goes on past the thd and
 # noise runs; plots.py then refuses any run that left no figure or file.
-RECORDS ?= build/records
+RECORDS ?= build/records/trim
 plots: setup layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	signoff sim signoff/lpf.toml shape --corner tt,ss,ff,sf,fs -j 3 --out build/plots/shape

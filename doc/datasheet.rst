@@ -1,11 +1,11 @@
 pearl-trim datasheet
 ====================
 
-pearl-trim is an anti-alias low-pass hard macro for ECG and PPG channels on IHP SG13G2: a fully differential second-order Butterworth filter with a 2.00 kHz corner, set by one 5-bit trim code chosen at test. It runs from 3.0 to 3.6 V over -40 to 85 C on sg13_hv devices. Its resistors are two-transistor MOS linear resistor cells, so the filter needs no poly resistors and its corner follows the trim code.
+pearl-trim is an anti-alias low-pass hard macro for the ECG and PPG channels of a wearable monitor chip on IHP SG13G2. It is a fully differential second-order Butterworth filter with a 2.00 kHz corner, built as a MOSFET-C Tow-Thomas biquad on sg13_hv devices, and it runs from 3.0 to 3.6 V over -40 to 85 C. Its resistors are two-transistor MOS linear resistor cells whose gate level comes from a replica stack fed by a 5-bit current DAC, so one code, chosen once at test, sets the corner.
 
 Trim corrects only the corner. The output offset is untrimmed.
 
-The figures in the tables below are from schematic simulations of the first circuit (ten-finger cells, before the drawn core and the noise sizing), and each names the ``signoff sim`` bench and corner that made it. The present netlist, with the drawn core extracted, is characterised over every corner in the README's results table, from the whole sign-off run.
+Every figure below names the run that made it and says whether it comes from the extracted layout (the resistor-cell core ``rarray`` as its extracted netlist, the other blocks as schematics with estimated wire loads), from the schematic alone or from the Python model. "Sign-off run" means ``signoff run signoff/lpf.toml`` at the five locked corners, as ``.ci/run`` runs it.
 
 Pins
 ----
@@ -22,151 +22,97 @@ VCM         analog output    1.2 to 1.5 V                common-mode level for t
 TRIM[4:0]   static input     VSS or VDD                  corner code, binary, a higher code gives a higher corner
 ==========  ===============  ==========================  ==================================================
 
+Operating conditions
+--------------------
+
+=====================================  ========================================
+condition                              range
+=====================================  ========================================
+supply VDD                             3.0 to 3.6 V
+junction temperature                   -40 to 85 C
+reference current into IREF            1.0 uA, constant
+input common mode                      VCM, from the macro's own VCM pin
+input signal                           up to 0.8 Vpp differential
+driver source resistance               at most 2 kOhm per side, sourcing current
+output load                            at most 10 pF per pin to VSS, no resistive load
+trim pins                              driven to VSS or VDD, static
+=====================================  ========================================
+
+Characteristics
+---------------
+
+The table gives each row of the specification at its worst corner in the sign-off run, with the drawn core extracted, and the room left to its limit. The corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives wcs), ff (85 C, 3.6 V, passives bcs), sf (-40 C, 3.0 V, passives bcs) and fs (85 C, 3.0 V, passives wcs). Rows marked with a temperature or supply also run at both ends of that range at every corner. The code is always the one that the production trim picks at 27 C and 3.3 V.
+
+===================================================  ====================  ===================  =================================  ===========  ==============
+characteristic                                       limit                 worst                where                              room         source
+===================================================  ====================  ===================  =================================  ===========  ==============
+corner after trim, 27 C, 3.3 V, either cap end       1.94 to 2.06 kHz      2.015 kHz            ff                                 0.045 kHz    extracted
+corner with the code held, -40 to 85 C, 3.0/3.6 V    1.40 to 2.60 kHz      1.566 kHz            ss, 85 C, 3.0 V                    0.166 kHz    extracted
+gain at 2 kHz, tt                                    -3.28 to -2.76 dB     -2.980 dB            tt                                 0.22 dB      extracted
+gain at 2 kHz, every corner                          -7.2 to -1.2 dB       -4.23 dB             fs                                 2.97 dB      extracted
+THD, 0.8 Vpp, 500 Hz, -40 and 85 C                   at most -46 dB        -44.20 dB            ff, -40 C                          not met      extracted
+input noise, 10 Hz to 2 kHz                          at most 40 uVrms      39.60 uVrms          ss, 85 C, cap bcs                  0.40 uVrms   extracted
+output offset, sigma of 30 samples                   at most 8 mV          3.37 mV              sf                                 4.63 mV      extracted
+phase margin, OTA1 differential loop                 at least 55 deg       67.6 deg             ff                                 12.6 deg     extracted
+phase margin, OTA1 common-mode loop                  at least 55 deg       67.8 deg             sf                                 12.8 deg     extracted
+phase margin, OTA2 differential loop                 at least 55 deg       58.0 deg             ff                                 3.0 deg      extracted
+phase margin, OTA2 common-mode loop                  at least 55 deg       64.0 deg             sf                                 9.0 deg      extracted
+supply current, tt                                   at most 60 uA         57.89 uA             tt                                 2.11 uA      extracted
+start-up after a 10 us supply ramp                   at most 2 ms          0.264 ms             fs                                 1.74 ms      extracted
+input pin current at code 31                         at most 8.5 uA        7.76 uA              ff                                 0.74 uA      extracted
+model corner against the transistors                 -3 to 3 %             +0.94 %              sf                                 2.06 %       model
+===================================================  ====================  ===================  =================================  ===========  ==============
+
+THD misses its limit at ff and sf at -40 C (-44.20 and -44.60 dB) and meets it at tt, ss and fs, with 0.85 and 0.88 dB of room at tt and fs. The misses are the cells' distortion at the edges of their linear window, and the supply leaves no room to widen the window at the slow, cold corner; the design notes (section Linearity revision) give the budget. The stretch limit of -55 dB is met only at 85 C. ``doc/thd_temperature.png`` shows THD against temperature at each corner (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85``, extracted); at ff and sf the limit is met from about -20 C upwards.
+
+.. image:: thd_temperature.png
+
+The trimmed response at every corner, against the ideal Butterworth with the same -3.01 dB point, is in ``doc/response.png`` (``shape --corner tt,ss,ff,sf,fs``, extracted). Up to twice the corner it deviates from the ideal by at most 0.99 dB (ss), with at most 0.114 dB of peaking. Above about 100 kHz the OTAs no longer hold their summing nodes and the response stays between -46 dB (ff) and -61 dB up to 1 MHz, where the ideal filter is far lower. The stopband is not a row of the specification.
+
+.. image:: response.png
+
+The input-referred noise density is in ``doc/noise_spectrum.png`` (``noise --corner tt,ss --at temp=85``, both capacitor ends, extracted).
+
+.. image:: noise_spectrum.png
+
+Trim
+----
+
+The code is chosen once at test, at 27 C and 3.3 V, and held in the application. For each of the 32 codes the tester applies a 2 kHz differential tone and measures the gain from the inputs to the outputs in dB. The production trim procedure reads those gains and returns the code whose gain is nearest -3.01 dB, the lower code on a tie::
+
+    pearl-trim-code gains.csv
+
+The input file is plain CSV with the header ``code,gain_db`` and one row for each code from 0 to 31, in any order, as in ``tests/cases/trim_typical.csv``::
+
+    code,gain_db
+    0,-4.95
+    1,-4.83
+    ...
+    31,-1.23
+
+A missing, repeated or out-of-range code, a gain that is not a finite number, a blank line inside the table and an empty file are refused with a message and a non-zero exit, and then no code is printed. The procedure prints ``trim_code`` and the gain that it picked.
+
+Picking by the 2 kHz gain sets the -3 dB corner, because the DC gain stays within 0.05 dB of 0 dB. Trim corrects only the corner: the output offset, the THD and the noise are not trimmed, and the code is not re-chosen over temperature or supply.
+
+@TRIM_RANGE@
+
+.. image:: corner_code.png
+
 Input pin current
-~~~~~~~~~~~~~~~~~
+-----------------
 
-Each input pin conducts its input cells' DC current into the macro, so the driver must source it. The current flows into INP and INN at every corner and code, and a driver that can only sink current cannot hold the input common mode at VCM. Size the driver to source 9.5 uA per pin. The DC figure at code 31 is held by the row input_current (at most 8.5 uA) in every sign-off run.
+Each input pin conducts its input cells' DC current into the macro, so the driver must source it, and a driver that can only sink current cannot hold the input common mode at VCM. The current is largest at code 31, at the cold corners and at the high supply. The row input_current holds it at every corner at -40 and 85 C and at 3.0 and 3.6 V: the largest is 7.76 uA (ff, sign-off run, extracted), against a limit of 8.5 uA. At tt with the trimmed code each pin takes about 4.9 uA, and the peak of a full-scale tone adds about 12 percent. Size the driver to source 9.5 uA per pin. The driver's source resistance carries this current, so at most 2 kOhm per side is allowed: that moves the input common mode by less than 20 mV and the DC gain by less than 0.06 dB.
 
-===========================================================  ========  ==================================
-condition                                                    into INP  run
-===========================================================  ========  ==================================
-tt, 27 C, 3.3 V, trimmed code 13, inputs at VCM              5.02 uA   ``function --corner tt``
-same, peak with the 0.8 Vpp 2 kHz tone                       5.62 uA   ``function --corner tt``
-code 31, worst of five corners, -40 and 85 C, 3.0 and 3.6 V  8.17 uA   ``inputs`` at every corner (fs)
-same, with the peak of a full-scale tone                     9.2 uA    estimate, 12 percent more as at tt
-===========================================================  ========  ==================================
+Model
+-----
 
-The driver's source resistance adds to the 330 kOhm input cells and carries this current. At most 2 kOhm per side is allowed: that moves the input common mode by less than 20 mV at the highest current and the DC gain by less than 0.06 dB.
+The Python model (``pearl_trim.model``, installed with the package) computes the trimmed biquad from its parts: the cells' K, VT and n, the tuning block's levels at the code, the integrating capacitors and each OTA's gain in its integrator, all from short block runs at the same corner (``benches/model_bench.py``). It agrees with the transistors' corner at the trimmed code within -0.15 to +0.94 percent at the five corners (``model --corner tt,ss,ff,sf,fs``), against the specification's 3 percent. Its equations and block runs are in the design notes, section Model.
 
-Operation
----------
+@MODEL_RECORDS@
 
-The code is chosen once at test, at 27 C and 3.3 V, and held in the application. The production trim procedure reads the measured gain at 2 kHz of every code and returns the code whose gain is nearest -3.01 dB (the lower code on a tie)::
+Area
+----
 
-    python3 -m pearl_trim.trim gains.csv
+The macro takes about 1.02 mm2 (``make area``). The resistor-cell core is drawn and measures 291.3 um by 312.2 um (0.091 mm2). The rest is an estimate from the schematics: the integrating and Miller MIM capacitors take 0.776 mm2 of plate and edge, and the OTAs, tuning block and bias 0.045 mm2 of device area, counted at three times that when drawn. The drawn core is in ``doc/rarray_layout.png``.
 
-The file has a header ``code,gain_db`` and one row for each of the 32 codes. A missing, repeated or out-of-range code, a value that is not a number, and an empty file are refused with a message and a non-zero exit, and then no code is printed.
-
-Characteristics at tt
----------------------
-
-tt, 27 C, 3.3 V, passives typical, IREF 1 uA, driver 1 kOhm per side, 10 pF on each output, code from the production trim (13).
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - run
-     - limit
-     - value at tt
-     - unit
-     - status
-   * - function_tt
-     - ``function --corner tt``
-     - at least -3.28, at most -2.76
-     - -2.9222
-     - dB
-     - met on the schematic
-   * - function
-     - ``function --corner tt``
-     - at least -7.2, at most -1.2
-     - -2.9222
-     - dB
-     - met on the schematic
-   * - trim
-     - ``trim --corner tt``
-     - at least 1.94, at most 2.06
-     - 2.0041 (worst of cap bcs and wcs)
-     - kHz
-     - met on the schematic
-   * - drift
-     - ``drift --corner tt``
-     - at least 1.4, at most 2.6
-     - 1.8083 to 2.1165 (worst at temp=85 vdd=3.0)
-     - kHz
-     - met on the schematic
-   * - vg_room
-     - ``drift --corner tt``
-     - at least 0
-     - 0.38103 to 0.87311 (worst at temp=85 vdd=3.0)
-     - V
-     - met on the schematic
-   * - thd
-     - ``thd --corner tt``
-     - at most -46
-     - -54.021 to -42.853 (worst at temp=-40)
-     - dB
-     - missed on the schematic
-   * - thd_stretch
-     - ``thd --corner tt``
-     - at most -55
-     - -54.021 to -42.853 (worst at temp=-40)
-     - dB
-     - missed on the schematic (stretch)
-   * - noise
-     - ``noise --corner tt``
-     - at most 40
-     - 45.086
-     - uVrms
-     - missed on the schematic
-   * - offset
-     - ``offset --corner tt``
-     - at most 8
-     - 6.5981 (sigma of 30 samples)
-     - mV
-     - met on the schematic
-   * - pm_dm_int1
-     - ``stability --corner tt``
-     - at least 55
-     - 104.72
-     - deg
-     - met on the schematic
-   * - pm_cm_int1
-     - ``stability --corner tt``
-     - at least 55
-     - 60.224
-     - deg
-     - met on the schematic
-   * - pm_dm_int2
-     - ``stability --corner tt``
-     - at least 55
-     - 88.007
-     - deg
-     - met on the schematic
-   * - pm_cm_int2
-     - ``stability --corner tt``
-     - at least 55
-     - 66.158
-     - deg
-     - met on the schematic
-   * - idd
-     - ``supply --corner tt``
-     - at most 60
-     - 58.215
-     - uA
-     - met on the schematic
-   * - startup
-     - ``startup --corner tt``
-     - at most 2
-     - 0.20184
-     - ms
-     - met on the schematic
-   * - input_current
-     - ``inputs --corner tt``
-     - at most 8.5
-     - 8.1369
-     - uA
-     - met on the schematic
-   * - model
-     - none
-     - at least -3, at most 3
-     - not built
-     - %
-     - pending
-
-Limits are the specification's. The rows are held at every corner by ``signoff run signoff/lpf.toml``; the rows not met yet stand in ``signoff/pending``.
-
-Levels
-------
-
-See the level table in ``doc/design.rst``. At tt the triode gates sit at VG = 2.57 V, the summing nodes at 0.39 V and VCM at 1.32 V.
+.. image:: rarray_layout.png

@@ -5,7 +5,7 @@ pearl-trim is a fully differential MOSFET-C Tow-Thomas biquad on sg13_hv devices
 
 The tuning block sets VG from a replica stack of cell devices fed by the 5-bit DAC, so one code picked at test sets R and the corner. The summing level VSREF comes from a flipped voltage follower on a 5/14 tap of VDD. A replica cell from a regulated copy of VCM to VSREF gives the current of one cell, which is mirrored into the summing-node sinks and into the OTAs' output loads.
 
-Every figure below is a schematic simulation (``signoff sim signoff/lpf.toml BENCH --corner C``, run on this netlist) or a table from ``tables/gmid.py``. Nothing here comes from an extracted layout, because the benches still simulate the core's schematic.
+Every figure below names its run: ``signoff sim signoff/lpf.toml BENCH --corner C``, the whole sign-off run, a model record or a table from ``tables/gmid.py``. Since the core was drawn, the filter benches simulate its extracted netlist with the other blocks as schematics; the sections written before that (Operating levels, Linearity revision and the first tables of Noise and Output offset) are schematic runs of the netlist of their time, and say so.
 
 Device tables
 -------------
@@ -451,7 +451,7 @@ From zero, an operating point of the filter takes dynamic gmin stepping, about 1
 
 The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and the 32 codes of each in two runs of sixteen side by side; ``trim --corner ss`` took 1.5 minutes of wall time and 6 CPU minutes, about 3.5 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
 
-The whole ``.ci/run`` on a clean clone took 24 minutes of wall time and 179 CPU minutes on 8 cores with the extracted core, within the 30-minute aim; the filter's spec check took 1349 s of it.
+The model bench takes about 50 s at one corner and 2 minutes for all five side by side (``model --corner tt,ss,ff,sf,fs -j 5``), most of it the drift deck's trim. The whole ``.ci/run`` on a clean clone, before the model bench, took 24 minutes of wall time and 179 CPU minutes on 8 cores with the extracted core, within the 30-minute aim; the filter's spec check took 1349 s of it.
 
 Crossings
 ---------

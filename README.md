@@ -62,14 +62,16 @@ The second installs the package `pearl_trim` with numpy and scipy, and the comma
 | command | what it does |
 |---|---|
 | `pearl-trim-code gains.csv` | the production trim procedure: reads the measured 2 kHz gain of each code (a CSV file with the header code,gain_db) and prints the code nearest -3.01 dB, like `python3 -m pearl_trim.trim gains.csv` in the tree |
-| `make test` | the unit tests (trim procedure, noise split, the benches' worst picks and readers, nodeset templates, rule measures, plot readers), the core's layout, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
+| `make test` | the unit tests (trim procedure, model, noise split, the benches' worst picks and readers, nodeset templates, rule measures, area, plot readers), the core's layout, the area figure, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
 | `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then a results table |
 | `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` |
 | `make layout-check` | KLayout DRC (main and extra rules), `layout/rules.py`, Magic extraction and netgen on the core |
 | `make layout-picture` | renews `doc/rarray_layout.png` |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside CI) |
 | `make shape` | the trimmed response against the ideal Butterworth at the five corners (outside CI) |
-| `make plots` | the datasheet's plots in `doc/` (response, THD against temperature, input noise density, corner against code) from shape, thd and noise runs in `build/plots/` (outside CI). The corner against code reads `build/records/CORNER/codes.csv` (or `RECORDS=folder`), and the script stops with a message while those tables are missing. |
+| `make area` | the macro's area from the drawn core and the other blocks' device areas (the goals check cannot read it, see signoff/pending) |
+| `make records` | the model's records at the five corners (corner against code, THD against amplitude and frequency, noise spectrum) at each corner's own conditions, at 27 C and 3.3 V and at -40 C, gathered into `build/records/` (outside CI) |
+| `make plots` | the datasheet's plots in `doc/` (response, THD against temperature, input noise density, corner against code) from shape, thd and noise runs in `build/plots/` (outside CI). The corner against code reads `build/records/trim/CORNER/codes.csv` from `make records` (or `RECORDS=folder`), and the script stops with a message while those tables are missing. |
 | `make ota` | each OTA block's own loop and DC benches with model loads at the five corners |
 | `make pwell` | the isolated p-well device check |
 | `make nodeset` | extracts the drawn core and renews the operating-point seeds in `benches/nodeset.inc` after a netlist or layout change |
@@ -81,8 +83,8 @@ Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under 
 | folder | contents |
 |---|---|
 | spice/ | the blocks (ota1, ota, rarray, tune, bias) and the top, lpf |
-| benches/ | ngspice decks for the rows, the trim and noise command benches, the noise split, the crossings configuration, the OTA block benches and the results table |
-| pearl_trim/ | the production trim procedure |
+| benches/ | ngspice decks for the rows, the trim, noise, model, records and area command benches, the model's block decks (benches/model/), the noise split, the crossings configuration, the OTA block benches and the results table |
+| pearl_trim/ | the production trim procedure and the Python model of the biquad |
 | tables/ | gm/ID tables of the sg13_hv devices and their generator |
 | layout/ | the resistor-cell core's layout script, the isolated p-well device, their check, the latch-up and wide-metal measures and the picture script |
 | signoff/ | the sign-off configurations (lpf, and rarray for the drawn core), the locked limits and the pending list |
