@@ -158,7 +158,7 @@ def measure(folder, header, netlist):
     with ThreadPoolExecutor(max_workers=2) as pool:
         levels_run = pool.submit(simulate, folder, "levels",
                                  block_deck("levels.sp", header, netlist, trim_pins=trim_pins(code),
-                                            nodesets=nodesets(voltages, LEVELS_NETS)))
+                                            nodesets=nodesets(voltages, LEVELS_NETS), small_signal=1))
         caps_run = pool.submit(simulate, folder, "caps",
                                block_deck("caps.sp", header, netlist, c1_side=model.C1_SIDE_UM,
                                           c2_side=model.C2_SIDE_UM))

@@ -12,13 +12,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from command import BenchError, run, signoff_inputs, simulate  # noqa: E402
-from model_bench import LEVELS_NETS, block_deck, measure, nodesets, read_columns  # noqa: E402
+from command import BenchError, figure, run, signoff_inputs, simulate  # noqa: E402
+from model_bench import LEVELS_NETS, block_deck, measure, nodesets, read_columns, trim_pins  # noqa: E402
 from pearl_trim import model  # noqa: E402
 
-HOLD = 100e-6
-STEP = 1e-6
-EDGE = 10e-6
+# the units of each trim bit in the tuning block, and the DAC nodes among the seeds
+DAC_UNITS = ["a", "ab", "abcd", "abcdefgh", "abcdefghijklmnop"]
+DAC_NODE = re.compile(r"v\(xtune\.(?:d\d|xs\d\.tb|xu\d[a-z]\.n\d)\)")
+
 AMPLITUDES = [0.2, 0.4, 0.6, 0.8, 1.0]
 FREQUENCIES = [100, 200, 500, 1000, 2000]
 ROW_AMPLITUDE = 0.8
@@ -28,29 +29,46 @@ SWING_SPAN = 0.35
 SWING_STEP = 0.005
 
 
-def staircase():
-    """Trim pins that step through the codes, one code a hold time, with 10 us edges."""
+def dac_seeds(voltages, code):
+    """Seeds for the trim DAC's own nodes at a code, in place of the held code's.
+
+    An idle unit's drain has no path but leakage, so Newton needs its level: each bit's drain,
+    switch gate and unit nodes take the held code's values of a bit in the same state, or else
+    the level that the state gives (VG through a closed switch, VDD behind an open one).
+    """
+    held = {}
+    for bit in range(5):
+        name = f"xdut.xbody.xtune.d{bit}"
+        if name not in voltages:
+            raise BenchError(f"the filter's operating point has no {name}")
+    vdd = voltages["vdd"]
+    vg = voltages["xdut.vg"]
+    for bit in range(5):
+        state = voltages[f"xdut.xbody.xtune.xs{bit}.tb"] < vdd / 2
+        held.setdefault(state, bit)
     lines = []
     for bit in range(5):
-        points = [f"0 {{vdd * {0}}}"]
-        for code in range(1, model.CODES):
-            before, after = (code - 1) >> bit & 1, code >> bit & 1
-            if before != after:
-                start = code * HOLD
-                points += [f"{start:.6g} {{vdd * {before}}}", f"{start + EDGE:.6g} {{vdd * {after}}}"]
-        lines.append(f"vtrim{bit} trim{bit} 0 pwl({' '.join(points)})")
+        state = bool(code >> bit & 1)
+        source = held.get(state)
+        for letter in DAC_UNITS[bit]:
+            for node in ("n1", "n2"):
+                value = (voltages[f"xdut.xbody.xtune.xu{source}a.{node}"] if source is not None
+                         else vdd)
+                lines.append(f".nodeset v(xtune.xu{bit}{letter}.{node})={value:.6g}")
+        drain = voltages[f"xdut.xbody.xtune.d{source}"] if source is not None else (vg if state else vdd)
+        gate = voltages[f"xdut.xbody.xtune.xs{source}.tb"] if source is not None else (0 if state else vdd)
+        lines += [f".nodeset v(xtune.d{bit})={drain:.6g}", f".nodeset v(xtune.xs{bit}.tb)={gate:.6g}"]
     return "\n".join(lines)
 
 
-def code_levels(output):
-    """Each code's levels from the codes run's 'code N name value' lines."""
-    found = {}
-    for code, name, value in re.findall(r"(?m)^code (\d+) (\w+) (\S+)$", output):
-        found.setdefault(int(code), {})[name] = float(value)
-    names = {"vg", "vcm", "vsref", "s1p", "s1n", "s2p", "s2n", "inp", "stack"}
-    if sorted(found) != list(range(model.CODES)) or any(set(levels) != names for levels in found.values()):
-        raise BenchError("the codes run does not give every level at every code")
-    return [found[code] for code in range(model.CODES)]
+def code_levels(folder, header, netlist, voltages, code):
+    """The levels run at one code, seeded from the held code with the DAC's nodes set for this one."""
+    held = [line for line in nodesets(voltages, LEVELS_NETS).splitlines() if not DAC_NODE.search(line)]
+    seeds = "\n".join(held) + "\n" + dac_seeds(voltages, code)
+    output = simulate(folder / "codes", f"code{code}",
+                      block_deck("levels.sp", header, netlist, trim_pins=trim_pins(code), nodesets=seeds,
+                                 small_signal=0))
+    return {name: figure(output, f"level_{name}") for name in ("vg", "vcm", "inp", "s1p", "s1n", "s2p", "s2n")}
 
 
 def pair_curve(folder, name, header, netlist, parameters, summing):
@@ -76,20 +94,18 @@ def main():
     model.write_parameters(folder / "model_parameters.json", parameters)
     biquad = model.biquad(parameters)
 
-    codes_deck = block_deck("codes.sp", header, netlist, nodesets=nodesets(voltages, LEVELS_NETS),
-                            trim_pins=staircase(), step=STEP, stop=model.CODES * HOLD, hold=HOLD)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        codes_run = pool.submit(simulate, folder, "codes", codes_deck)
         first_run = pool.submit(pair_curve, folder, "swing1", header, netlist, parameters,
                                 parameters["levels"]["summing1"])
         second_run = pool.submit(pair_curve, folder, "swing2", header, netlist, parameters,
                                  parameters["levels"]["summing2"])
-        code_output = codes_run.result()
+        code_runs = [pool.submit(code_levels, folder, header, netlist, voltages, code) for code in range(model.CODES)]
         first, second = first_run.result(), second_run.result()
+        levels_at = [run.result() for run in code_runs]
 
     # corner against code, with the cell, capacitors, sinks and otas of the held code
     rows = []
-    for code, levels in enumerate(code_levels(code_output)):
+    for code, levels in enumerate(levels_at):
         at_code = model.Biquad(
             cell=biquad.cell, c1=biquad.c1, c2=biquad.c2, ota1=biquad.ota1, ota2=biquad.ota2,
             sink1=biquad.sink1, sink2=biquad.sink2,

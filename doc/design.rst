@@ -439,6 +439,17 @@ At tt the model's offset gains are 8.72 from OTA1's input, 2.90 from OTA2's and 
 
 The planted fault ``tests/faults/c2_length_slip.patch`` draws C2 at 436.1 um instead of 476.1 um. The trim then picks another code at the transistors, and the model, which keeps C2 as designed, misses their corner by -7.5 percent at tt and -7.7 percent at ff (``model --corner tt,ff`` on a patched copy), so the model row catches it.
 
+Records
+~~~~~~~
+
+``make records`` runs the records bench (``benches/model_records.py``), which repeats the model bench's block runs and adds three records: the levels at every code from a levels run of its own at each code, seeded with the held code's operating point and the DAC's nodes set for that code, with the model's corner at each, THD against amplitude and frequency from the time-domain half circuit on the R1 and R2 cells' swept curves (0.35 V about rest, 5 mV steps), and the input noise spectrum with each source's share. It runs at each corner's own conditions, at 27 C and 3.3 V (the trim's) and at -40 C, and ``benches/collect_records.py`` gathers the tables into ``build/records/``. The figures below are from one ``make records`` on the present netlist, drawn core extracted. None of them is a row.
+
+THD at 0.8 Vpp differential and 500 Hz, model against transistors:
+
+@THD_TABLE@
+
+@RECORD_TEXT@
+
 Estimated wire loads
 --------------------
 

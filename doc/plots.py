@@ -242,7 +242,7 @@ def code_records(root, order):
         if all(value is None for _, *values in rows for value in values):
             raise PlotError(f"{root / corner / 'codes.csv'}: no corner frequency in any row")
     corners = in_order(tables, order)
-    title = f"{root.name}/CORNER/codes.csv, corners {','.join(corners)}"
+    title = f"make records ({root.name}), corners {','.join(corners)}: model, transistors at the held code"
     return title, [(corner, tables[corner]) for corner in corners]
 
 

@@ -104,7 +104,7 @@ def is_blank(row):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m pearl_trim.trim",
+        prog="pearl-trim-code",
         description="Pick the trim code nearest -3.01 dB at 2 kHz.")
     parser.add_argument("file", help="CSV file with header code,gain_db")
     args = parser.parse_args(argv)

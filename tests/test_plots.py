@@ -71,7 +71,7 @@ class KnownValues(unittest.TestCase):
                 (Path(folder) / corner).mkdir()
                 shutil.copy(CASES / "plots_codes.csv", Path(folder) / corner / "codes.csv")
             title, records = code_records(folder, ORDER)
-        self.assertEqual(title, f"{Path(folder).name}/CORNER/codes.csv, corners tt,ss")
+        self.assertEqual(title, f"make records ({Path(folder).name}), corners tt,ss: model, transistors at the held code")
         self.assertEqual([corner for corner, _ in records], ["tt", "ss"])
 
 

@@ -51,24 +51,28 @@ echo "pull2 = $&pull2"
 echo "cell_input = $&cell_input"
 echo "cell_output = $&cell_output"
 
-* the summing nodes' own conductance in the half circuit: their cells, their sinks and their wells
-ac lin 1 100 100
-let node1 = real(2 / (v(s1p) - v(s1n)))
-let node2 = real(2 / (v(s2p) - v(s2n)))
-echo "node1 = $&node1"
-echo "node2 = $&node2"
+* the records' runs at every code need the levels alone
+let small_signal = @small_signal@
+if small_signal > 0
+  * the summing nodes' own conductance in the half circuit: their cells, their sinks and their wells
+  ac lin 1 100 100
+  let node1 = real(2 / (v(s1p) - v(s1n)))
+  let node2 = real(2 / (v(s2p) - v(s2n)))
+  echo "node1 = $&node1"
+  echo "node2 = $&node2"
 
-* their differential noise currents, cells and sinks together
-set wr_singlescale
-set wr_vecnames
-noise v(s1p, s1n) itest1 dec 5 10 2.6k
-setplot noise1
-let node1_noise = inoise_spectrum
-wrdata noise1.txt node1_noise
-noise v(s2p, s2n) itest2 dec 5 10 2.6k
-setplot noise3
-let node2_noise = inoise_spectrum
-wrdata noise2.txt node2_noise
+  * their differential noise currents, cells and sinks together
+  set wr_singlescale
+  set wr_vecnames
+  noise v(s1p, s1n) itest1 dec 5 10 2.6k
+  setplot noise1
+  let node1_noise = inoise_spectrum
+  wrdata noise1.txt node1_noise
+  noise v(s2p, s2n) itest2 dec 5 10 2.6k
+  setplot noise3
+  let node2_noise = inoise_spectrum
+  wrdata noise2.txt node2_noise
+end
 .endc
 
 .end
