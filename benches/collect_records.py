@@ -6,8 +6,9 @@ import shutil
 import sys
 from pathlib import Path
 
-TABLES = ["codes.csv", "thd.csv", "noise.csv"]
-FIGURES = ["code", "code0_khz", "code31_khz", "largest_step_pct", "thd_row_db", "noise_uvrms"]
+TABLES = ["codes.csv", "stack.csv", "thd.csv", "noise.csv"]
+FIGURES = ["code", "code0_khz", "code31_khz", "largest_step_pct", "dac_lsb_na", "stack_error_mv", "thd_row_db",
+           "noise_uvrms"]
 CORNER = re.compile(r"^(tt|ss|ff|sf|fs)(?:_|$)")
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner give the model's parameters, and its corner is held
-against the transistors' at the code that the production trim picked."""
+against the transistors' at the code trimmed at 27 C and 3.3 V."""
 
 import re
 import sys
@@ -13,7 +13,7 @@ from scipy import optimize
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from command import BENCHES, BenchError, bench_deck, figure, run, signoff_inputs, simulate  # noqa: E402
+from command import BenchError, bench_deck, figure, run, signoff_inputs, simulate  # noqa: E402
 from pearl_trim import model  # noqa: E402
 
 TOKEN = re.compile(r"@(\w+)@")

@@ -36,16 +36,17 @@ def dac_seeds(voltages, code):
     switch gate and unit nodes take the held code's values of a bit in the same state, or else
     the level that the state gives (VG through a closed switch, VDD behind an open one).
     """
-    held = {}
     for bit in range(5):
-        name = f"xdut.xbody.xtune.d{bit}"
-        if name not in voltages:
-            raise BenchError(f"the filter's operating point has no {name}")
+        for name in (f"xdut.xbody.xtune.d{bit}", f"xdut.xbody.xtune.xs{bit}.tb"):
+            if name not in voltages:
+                raise BenchError(f"the filter's operating point has no {name}")
     vdd = voltages["vdd"]
     vg = voltages["xdut.vg"]
+
+    # a set bit's switch gate is low
+    held = {}
     for bit in range(5):
-        state = voltages[f"xdut.xbody.xtune.xs{bit}.tb"] < vdd / 2
-        held.setdefault(state, bit)
+        held.setdefault(voltages[f"xdut.xbody.xtune.xs{bit}.tb"] < vdd / 2, bit)
     lines = []
     for bit in range(5):
         state = bool(code >> bit & 1)
@@ -68,7 +69,10 @@ def code_levels(folder, header, netlist, voltages, code):
     output = simulate(folder / "codes", f"code{code}",
                       block_deck("levels.sp", header, netlist, trim_pins=trim_pins(code), nodesets=seeds,
                                  small_signal=0))
-    return {name: figure(output, f"level_{name}") for name in ("vg", "vcm", "inp", "s1p", "s1n", "s2p", "s2n")}
+    names = ("vg", "vcm", "vsref", "inp", "s1p", "s1n", "s2p", "s2n")
+    levels = {name: figure(output, f"level_{name}") for name in names}
+    levels["stack"] = figure(output, "stack")
+    return levels
 
 
 def pair_curve(folder, name, header, netlist, parameters, summing):
@@ -118,6 +122,15 @@ def main():
     corners = np.array([float(row[1]) for row in rows])
     steps = 100 * (corners[1:] / corners[:-1] - 1)
 
+    # the dac's current and the stack's level against code, with the stack equation beside them
+    stack = np.array([levels["stack"] for levels in levels_at])
+    measured = np.array([levels["vg"] - levels["vsref"] for levels in levels_at])
+    equation = model.stack_level(biquad.cell, stack)
+    offset, lsb = model.fit_dac(range(model.CODES), stack)
+    write_csv(folder / "stack.csv", ["code", "stack_ua", "ub_v", "equation_v"],
+              [(code, f"{1e6 * current:.5g}", f"{level:.5g}", f"{fitted:.5g}")
+               for code, (current, level, fitted) in enumerate(zip(stack, measured, equation))])
+
     # thd against amplitude at 500 Hz and against frequency at 0.8 Vpp
     thd_rows = []
     for amplitude in AMPLITUDES:
@@ -141,6 +154,10 @@ def main():
     print(f"code31_khz = {corners[-1]:.5g}")
     print(f"largest_step_pct = {steps.max():.3g}")
     print(f"smallest_step_pct = {steps.min():.3g}")
+    print(f"dac_offset_ua = {1e6 * offset:.4g}")
+    print(f"dac_lsb_na = {1e9 * lsb:.4g}")
+    print(f"dac_linearity_pct = {100 * np.max(np.abs(stack - (offset + lsb * np.arange(model.CODES)))) / stack[-1]:.3g}")
+    print(f"stack_error_mv = {1000 * np.max(np.abs(equation - measured)):.3g}")
     print(f"thd_row_db = {dict(((a, f), v) for a, f, v in thd_rows)[(ROW_AMPLITUDE, ROW_FREQUENCY)]}")
     print(f"noise_uvrms = {1e6 * total:.4g}")
 
