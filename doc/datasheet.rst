@@ -94,7 +94,19 @@ A missing, repeated or out-of-range code, a gain that is not a finite number, a 
 
 Picking by the 2 kHz gain sets the -3 dB corner, because the DC gain stays within 0.05 dB of 0 dB. Trim corrects only the corner: the output offset, the THD and the noise are not trimmed, and the code is not re-chosen over temperature or supply.
 
-@TRIM_RANGE@
+The code range covers every process corner with cap_cmim at either end of its spread. The model's corner against code at 27 C and 3.3 V (``make records``, model from block runs on the extracted core, each corner with its own cap_cmim end) is in ``doc/corner_code.png``:
+
+======  ==========  ==========  =============  ============
+corner  code 0      code 31     trimmed code   largest step
+======  ==========  ==========  =============  ============
+tt      1.651 kHz   2.434 kHz   12             1.86 %
+ss      1.388 kHz   2.037 kHz   29             1.84 %
+ff      1.954 kHz   2.878 kHz   2              1.82 %
+sf      1.784 kHz   2.610 kHz   7              1.82 %
+fs      1.540 kHz   2.290 kHz   18             1.89 %
+======  ==========  ==========  =============  ============
+
+The trim bench (transistors, extracted) picks codes 2 to 29 over the five corners and both capacitor ends, and its trimmed corners lie between 1.9905 and 2.015 kHz in the sign-off run. With the code held, the corner moves with temperature and supply to between 1.566 kHz (ss, 85 C, 3.0 V) and 2.240 kHz (ss, -40 C, 3.6 V) in the sign-off run's drift bench.
 
 .. image:: corner_code.png
 
@@ -108,7 +120,7 @@ Model
 
 The Python model (``pearl_trim.model``, installed with the package) computes the trimmed biquad from its parts: the cells' K, VT and n, the tuning block's levels at the code, the integrating capacitors and each OTA's gain in its integrator, all from short block runs at the same corner (``benches/model_bench.py``). It agrees with the transistors' corner at the trimmed code within -0.15 to +0.94 percent at the five corners (``model --corner tt,ss,ff,sf,fs``), against the specification's 3 percent. Its equations and block runs are in the design notes, section Model.
 
-@MODEL_RECORDS@
+The model also gives THD against amplitude and frequency, the corner against code and the noise spectrum, which are too long for the sign-off run (``make records``, design notes section Model, Records). Its THD at 0.8 Vpp and 500 Hz follows the transistors' within 0.4 dB at every corner, for example -44.23 dB against -44.20 dB at ff, -40 C. At that point THD rises by about 12 dB for each doubling of the amplitude (-55.9 dB at 0.4 Vpp, -40.4 dB at 1.0 Vpp), and at 0.8 Vpp it is worst at 500 Hz of the frequencies run (-57.2 dB at 100 Hz, -45.8 dB at 1 kHz, -55.0 dB at 2 kHz). Its input noise comes within 1 to 3 percent of the noise bench's.
 
 Area
 ----

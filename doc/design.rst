@@ -421,7 +421,7 @@ The capacitors come from their designed sizes (``C1_SIDE_UM`` and ``C2_SIDE_UM``
 Agreement
 ~~~~~~~~~
 
-The row ``model`` holds the model's corner within 3 percent of the transistors' at every corner. From ``signoff sim signoff/lpf.toml model --corner tt,ss,ff,sf,fs`` on the present netlist, drawn core extracted:
+The row ``model`` holds the model's corner within 3 percent of the transistors' at every corner. From ``signoff sim signoff/lpf.toml model --corner tt,ss,ff,sf,fs`` on the present netlist, drawn core extracted (the release run gave the same errors):
 
 ======  ====  ==============  ==========  ============  ===========  ====================
 corner  code  transistors     model       error         ideal OTAs   sinks, node 1
@@ -446,9 +446,49 @@ Records
 
 THD at 0.8 Vpp differential and 500 Hz, model against transistors:
 
-@THD_TABLE@
+======  =====================  ==========  ===========  ==========================  ==========  ===========
+corner  -40 C, corner's supply  model       transistors  corner's own conditions     model       transistors
+======  =====================  ==========  ===========  ==========================  ==========  ===========
+tt      3.3 V                  -47.01 dB   -46.85 dB    27 C, 3.3 V                 -53.58 dB   -53.66 dB
+ss      3.0 V                  -48.37 dB   -47.99 dB    -40 C, 3.0 V                -48.37 dB   -47.99 dB
+ff      3.6 V                  -44.23 dB   -44.20 dB    85 C, 3.6 V                 -55.07 dB   -55.42 dB
+sf      3.0 V                  -44.93 dB   -44.60 dB    -40 C, 3.0 V                -44.93 dB   -44.60 dB
+fs      3.0 V                  -47.20 dB   -46.88 dB    85 C, 3.0 V                 -60.65 dB   -61.03 dB
+======  =====================  ==========  ===========  ==========================  ==========  ===========
 
-@RECORD_TEXT@
+The transistors' figures are the thd bench's (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85`` from ``make plots``, the same values as the sign-off run at -40 and 85 C). The model follows them within 0.4 dB, so the distortion is the cells' own, and the OTAs add little to it at 500 Hz.
+
+At ff, -40 C, 3.6 V, the worst point, THD rises by about 12 dB for each doubling of the amplitude, as a third harmonic does. Of the frequencies run it is worst at 500 Hz, whose third harmonic (1.5 kHz) still lies in the passband, while above it the filter attenuates the harmonics:
+
+=========  ==========  ==========  ==========  ==========  ==========
+500 Hz     0.2 Vpp     0.4 Vpp     0.6 Vpp     0.8 Vpp     1.0 Vpp
+=========  ==========  ==========  ==========  ==========  ==========
+ff, -40 C  -67.85 dB   -55.93 dB   -49.06 dB   -44.23 dB   -40.40 dB
+tt, 27 C   -77.56 dB   -65.54 dB   -58.53 dB   -53.58 dB   -49.78 dB
+=========  ==========  ==========  ==========  ==========  ==========
+
+=========  ==========  ==========  ==========  ==========  ==========
+0.8 Vpp    100 Hz      200 Hz      500 Hz      1 kHz       2 kHz
+=========  ==========  ==========  ==========  ==========  ==========
+ff, -40 C  -57.20 dB   -51.21 dB   -44.23 dB   -45.84 dB   -54.99 dB
+tt, 27 C   -66.08 dB   -60.12 dB   -53.58 dB   -56.87 dB   -62.54 dB
+=========  ==========  ==========  ==========  ==========  ==========
+
+At the trim's 27 C and 3.3 V, with each corner's own cap_cmim end, the model's corner against code spans:
+
+======  =========  ==========  ==========  ============  =============  ==========
+corner  held code  code 0      code 31     largest step  smallest step  DAC step
+======  =========  ==========  ==========  ============  =============  ==========
+tt      12         1.651 kHz   2.434 kHz   1.86 %        0.88 %         36.7 nA
+ss      29         1.388 kHz   2.037 kHz   1.84 %        0.79 %         36.4 nA
+ff      2          1.954 kHz   2.878 kHz   1.82 %        0.89 %         36.8 nA
+sf      7          1.784 kHz   2.610 kHz   1.82 %        0.87 %         36.6 nA
+fs      18         1.540 kHz   2.290 kHz   1.89 %        0.90 %         36.7 nA
+======  =========  ==========  ==========  ============  =============  ==========
+
+So 2.00 kHz lies inside the range at every corner with two codes to spare at either end (ff with cap bcs below, ss with cap wcs above), and a step moves the corner by at most 1.9 percent, against the architecture's 4. The DAC gives 1.37 to 1.38 uA at code 0 and is linear within 0.34 percent of its full scale at 27 C. At 3.0 V its top codes lose current where VG comes near VDD (review fault L1): the current departs from a line by 3.45 percent of full scale at ss, -40 C, 1.84 percent at sf, -40 C and 4.25 percent at fs, 85 C, where the fitted step falls to 27.3 nA. The largest corner step there is still 2.13 percent (ss, -40 C), and the drift row, which carries the loss at the held code, is met. The stack equation sits 47 to 78 mV above the measured stack level at every code and corner, which is why the model takes VG from the levels runs.
+
+The model's input noise from 10 Hz to 2 kHz comes out 1 to 3 percent under the noise bench's where both ran at the same conditions (38.50 against 39.01 uVrms at sf, -40 C, cap bcs, and 36.91 against 37.14 uVrms at ff, 85 C, cap bcs). Its split at sf, -40 C gives the summing nodes' currents (cells and sinks) 74 percent of the noise power (53 at the first, 21 at the second), OTA1 22 percent and OTA2 4 percent. ``build/records/*/CORNER/noise.csv`` holds the spectra with each source's share.
 
 Estimated wire loads
 --------------------
