@@ -63,11 +63,11 @@ input pin current at code 31                         at most 8.5 uA        7.76 
 model corner against the transistors                 -3 to 3 %             +0.94 %              sf                                 2.06 %       model
 ===================================================  ====================  ===================  =================================  ===========  ==============
 
-THD misses its limit at ff and sf at -40 C (-44.20 and -44.60 dB) and meets it at tt, ss and fs, with 0.85 and 0.88 dB of room at tt and fs. The misses are the cells' distortion at the edges of their linear window, and the supply leaves no room to widen the window at the slow, cold corner; the design notes (section Linearity revision) give the budget. The stretch limit of -55 dB is met only at 85 C. ``doc/thd_temperature.png`` shows THD against temperature at each corner (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85``, extracted); at ff and sf the limit is met from about -20 C upwards.
+THD misses its limit at ff and sf at -40 C (-44.20 and -44.60 dB) and meets it at tt, ss and fs, with 0.85 and 0.88 dB of room at tt and fs. The misses are the cells' distortion at the edges of their linear window, and the supply leaves no room to widen the window at the slow, cold corner. The design notes give the budget (section Linearity revision). The stretch limit of -55 dB is met only at 85 C. ``doc/thd_temperature.png`` shows THD against temperature at each corner (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85``, extracted). At ff and sf the limit is met from about -20 C upwards.
 
 .. image:: thd_temperature.png
 
-The trimmed response at every corner, against the ideal Butterworth with the same -3.01 dB point, is in ``doc/response.png`` (``shape --corner tt,ss,ff,sf,fs``, extracted). Up to twice the corner it deviates from the ideal by at most 0.99 dB (ss), with at most 0.114 dB of peaking. Above about 100 kHz the OTAs no longer hold their summing nodes and the response stays between -46 dB (ff) and -61 dB up to 1 MHz, where the ideal filter is far lower. The stopband is not a row of the specification.
+The trimmed response at every corner, against the ideal Butterworth with the same -3.01 dB point, is in ``doc/response.png`` (``shape --corner tt,ss,ff,sf,fs``, extracted). Up to twice the corner it deviates from the ideal by at most 0.99 dB (ss), with at most 0.114 dB of peaking. Above about 100 kHz the OTAs no longer hold their summing nodes, and the response levels off at -46 dB (ff) to -61 dB (ss) between about 100 and 400 kHz, where the ideal filter is far lower. The stopband is not a row of the specification.
 
 .. image:: response.png
 
