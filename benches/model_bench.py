@@ -24,9 +24,9 @@ DROP_STEP = 0.02
 LEVEL_SPAN = 0.1
 LEVEL_STEP = 0.05
 
-# the otas' outputs: cells fed besides the integrator's own feedback, and load capacitance
-# (bottom plates, and the next stage on the filter's output)
-OTA_LOADS = {"ota1": (1, 0.85e-12), "ota": (1, 11.67e-12)}
+# the otas' output capacitance besides their integrating capacitors: bottom plates, and the
+# next stage on the filter's output
+OTA_LOADS = {"ota1": 0.85e-12, "ota": 11.67e-12}
 # the in-situ gain is fitted up to here, below the integrating capacitor's feedthrough
 FIT_TOP_HZ = 40e3
 LEVELS_FIGURES = ["level_inp", "level_vg", "level_vcm", "level_vsref", "level_s1p", "level_s1n", "level_s2p",
@@ -187,17 +187,18 @@ def measure(folder, header, netlist):
     cell, residual = model.fit_cell(columns["drop"], np.round(columns["level"], 6), columns["current"])
     conductances = model.Biquad(cell=cell, levels=levels, c1=1, c2=1).conductances()
 
-    # each ota in its integrator, loaded by the cells that it feeds
-    def ota_run(block, summing_level, node, feedback, side, cell_current, pull):
-        cells, capacitance = OTA_LOADS[block]
-        load = cells * conductances["rq"]
+    # each ota in its integrator: its own summing node at its input, its feedback cell (rq, or none in
+    # the lossless integrator) and the cell that it feeds (r2 from v1 to summing node 2, r3 from the
+    # output to summing node 1) with that cell's far end at its own summing level
+    def ota_run(block, summing_level, node, feedback, load, far_level, side, cell_current, pull):
+        capacitance = OTA_LOADS[block]
         feedback_current = (levels.vcm - summing_level) * feedback
         values = {
-            "block": block, "vcm": levels.vcm, "pull": pull, "summing": summing_level,
+            "block": block, "vcm": levels.vcm, "pull": pull, "summing": summing_level, "far": far_level,
             "node_resistance": 1 / node, "side": side,
             "feedback_resistance": 1 / feedback, "feedback_current": feedback_current,
             "load_resistance": 1 / load,
-            "load_current": cell_current - feedback_current - (levels.vcm - summing_level) * load,
+            "load_current": cell_current - feedback_current - (levels.vcm - far_level) * load,
             "load_capacitance": capacitance, "nodesets": nodesets(voltages, OTA_NETS[block]),
         }
         simulate(folder, block, block_deck("ota.sp", header, netlist, **values))
@@ -206,10 +207,10 @@ def measure(folder, header, netlist):
         return amplifier, misfit, noise
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(ota_run, "ota1", levels.summing1, held["node1"], conductances["rq"], model.C1_SIDE_UM,
-                            held["cell_input"], held["pull1"])
-        second = pool.submit(ota_run, "ota", levels.summing2, held["node2"], 1 / OPEN_FEEDBACK, model.C2_SIDE_UM,
-                             held["cell_output"], held["pull2"])
+        first = pool.submit(ota_run, "ota1", levels.summing1, held["node1"], conductances["rq"], conductances["r2"],
+                            levels.summing2, model.C1_SIDE_UM, held["cell_input"], held["pull1"])
+        second = pool.submit(ota_run, "ota", levels.summing2, held["node2"], 1 / OPEN_FEEDBACK, conductances["r3"],
+                             levels.summing1, model.C2_SIDE_UM, held["cell_output"], held["pull2"])
         (ota1, ota1_misfit, ota1_noise), (ota2, ota2_misfit, ota2_noise) = first.result(), second.result()
 
     frequency = node_noise[0]["frequency"]

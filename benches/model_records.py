@@ -76,6 +76,7 @@ def code_levels(folder, header, netlist, voltages, code):
 
 
 def pair_curve(folder, name, header, netlist, parameters, summing):
+    """The R1 cell swept over the full swing about rest, with its summing node held at the given level."""
     levels = parameters["levels"]
     rest = levels["vcm"] - summing
     values = {
@@ -103,7 +104,8 @@ def main():
                                 parameters["levels"]["summing1"])
         second_run = pool.submit(pair_curve, folder, "swing2", header, netlist, parameters,
                                  parameters["levels"]["summing2"])
-        code_runs = [pool.submit(code_levels, folder, header, netlist, voltages, code) for code in range(model.CODES)]
+        code_runs = [pool.submit(code_levels, folder, header, netlist, voltages, code)
+                     for code in range(model.CODES)]
         first, second = first_run.result(), second_run.result()
         levels_at = [run.result() for run in code_runs]
 
@@ -132,12 +134,10 @@ def main():
                for code, (current, level, fitted) in enumerate(zip(stack, measured, equation))])
 
     # thd against amplitude at 500 Hz and against frequency at 0.8 Vpp
-    thd_rows = []
-    for amplitude in AMPLITUDES:
-        thd_rows.append((amplitude, ROW_FREQUENCY, f"{model.thd_db(first, second, biquad.c1, biquad.c2, amplitude, ROW_FREQUENCY):.4g}"))
-    for frequency in FREQUENCIES:
-        if frequency != ROW_FREQUENCY:
-            thd_rows.append((ROW_AMPLITUDE, frequency, f"{model.thd_db(first, second, biquad.c1, biquad.c2, ROW_AMPLITUDE, frequency):.4g}"))
+    points = [(amplitude, ROW_FREQUENCY) for amplitude in AMPLITUDES]
+    points += [(ROW_AMPLITUDE, frequency) for frequency in FREQUENCIES if frequency != ROW_FREQUENCY]
+    thd_rows = [(amplitude, frequency, f"{model.thd_db(first, second, biquad.c1, biquad.c2, amplitude, frequency):.4g}")
+                for amplitude, frequency in points]
     write_csv(folder / "thd.csv", ["amplitude_vpp", "frequency_hz", "thd_db"], thd_rows)
 
     # the input noise spectrum and each source's part
@@ -156,7 +156,8 @@ def main():
     print(f"smallest_step_pct = {steps.min():.3g}")
     print(f"dac_offset_ua = {1e6 * offset:.4g}")
     print(f"dac_lsb_na = {1e9 * lsb:.4g}")
-    print(f"dac_linearity_pct = {100 * np.max(np.abs(stack - (offset + lsb * np.arange(model.CODES)))) / stack[-1]:.3g}")
+    departure = np.max(np.abs(stack - (offset + lsb * np.arange(model.CODES))))
+    print(f"dac_linearity_pct = {100 * departure / stack[-1]:.3g}")
     print(f"stack_error_mv = {1000 * np.max(np.abs(equation - measured)):.3g}")
     print(f"thd_row_db = {dict(((a, f), v) for a, f, v in thd_rows)[(ROW_AMPLITUDE, ROW_FREQUENCY)]}")
     print(f"noise_uvrms = {1e6 * total:.4g}")

@@ -413,7 +413,7 @@ cells.sp       the core with every port held, the R1 cell's current swept over  
                0.1 V of drop and of gate level around the held code's levels
 caps.sp        the integrating capacitors at their designed sizes                   C1, C2 at the corner's cap_cmim end
 ota.sp         each OTA in its integrator, its summing node's conductance at its    A0, fu and p2 by a fit up to 40 kHz,
-               input, its feedback and the cells that it feeds at its output         input-referred noise density
+               input, its feedback and the cell that it feeds at its output          input-referred noise density
 =============  ===================================================================  ======================================
 
 The capacitors come from their designed sizes (``C1_SIDE_UM`` and ``C2_SIDE_UM`` in the model), not from the netlist, so a netlist that departs from the design moves the transistors' corner but not the model's. The sinks' conductance is the summing node's measured conductance less the cells' own from the fitted K, VT and n.
@@ -442,7 +442,7 @@ The planted fault ``tests/faults/c2_length_slip.patch`` draws C2 at 436.1 um ins
 Records
 ~~~~~~~
 
-``make records`` runs the records bench (``benches/model_records.py``), which repeats the model bench's block runs and adds three records: the levels at every code from a levels run of its own at each code, seeded with the held code's operating point and the DAC's nodes set for that code, with the model's corner at each, THD against amplitude and frequency from the time-domain half circuit on the R1 and R2 cells' swept curves (0.35 V about rest, 5 mV steps), and the input noise spectrum with each source's share. It runs at each corner's own conditions, at 27 C and 3.3 V (the trim's) and at -40 C, and ``benches/collect_records.py`` gathers the tables into ``build/records/``. The figures below are from one ``make records`` on the present netlist, drawn core extracted. None of them is a row.
+``make records`` runs the records bench (``benches/model_records.py``), which repeats the model bench's block runs and adds three records: the levels at every code from a levels run of its own at each code, seeded with the held code's operating point and the DAC's nodes set for that code, with the model's corner at each, THD against amplitude and frequency from the time-domain half circuit on the R1 cell's swept curve at each summing node's levels (0.35 V about rest, 5 mV steps), and the input noise spectrum with each source's share. It runs at each corner's own conditions, at 27 C and 3.3 V (the trim's) and at -40 C, and ``benches/collect_records.py`` gathers the tables into ``build/records/``. The figures below are from one ``make records`` on the present netlist, drawn core extracted. None of them is a row. That run loaded each OTA's output with the RQ cell's conductance at the OTA's own summing level. The OTA deck now loads it with the cell that it really feeds (R2 or R3) at that cell's summing level, which moved the model bench's corner by less than 0.01 percent at every corner (``model --corner tt,ss,ff,sf,fs``), so the records were not run again.
 
 THD at 0.8 Vpp differential and 500 Hz, model against transistors:
 

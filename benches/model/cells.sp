@@ -11,6 +11,7 @@ vs2n s2n 0 @summing@
 vsref vsref 0 @vsref@
 vcm vcm 0 @vcm@
 vrt rt 0 @vcm@
+* the sinks' gate level does not matter with every summing node held
 vnsg nsg 0 0.7
 vgate vg 0 @vg@
 vinn inn 0 @vcm@

@@ -28,8 +28,8 @@ rfbn outp inn @feedback_resistance@ noisy=0
 ifbp inp 0 @feedback_current@
 ifbn inn 0 @feedback_current@
 
-* outputs: the cells they feed, as a conductance to their summing nodes, the cells' dc current and the next stage
-vquiet quiet 0 @summing@
+* outputs: the cell each feeds, as a conductance to that cell's summing node, the cells' dc current and the next stage
+vquiet quiet 0 @far@
 rloadp outp quiet @load_resistance@ noisy=0
 rloadn outn quiet @load_resistance@ noisy=0
 iloadp outp 0 @load_current@
