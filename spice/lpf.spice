@@ -65,6 +65,10 @@ cw19 IB2 VSS 50f
 cw20 PB VSS 50f
 cw21 IREF VSS 50f
 
+* the otas' common-mode sense taps, 200 um each
+cw22 CMS1 VSS 20f
+cw23 CMS2 VSS 20f
+
 .ends lpfbody
 
 .subckt lpf INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS

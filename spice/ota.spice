@@ -3,9 +3,9 @@
 
 * bias mirrors
 * four 2u/10u fingers at 0.25 uA each set the unit for the tail and cmfb mirrors
-xmpb IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=3.2p ad=3.2p ps=19.2u pd=19.2u
+xmpb IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=10u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * twelve units give the 3 uA tail
-xmpt tail IBIAS VDD VDD sg13_hv_pmos w=24u l=10u ng=12 as=9.6p ad=9.6p ps=57.6u pd=57.6u
+xmpt tail IBIAS VDD VDD sg13_hv_pmos w=24u l=10u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 * one unit gives the 0.25 uA cmfb tail
 xmpc ctail IBIAS VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
@@ -13,19 +13,19 @@ xmpc ctail IBIAS VDD VDD sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd
 * 5800 um2 each against flicker noise and offset, and no larger, because its capacitance costs this loop's phase margin at ff
 * w/l near 400 keeps 1.5 uA in weak inversion
 * the body on VDD lifts the tail node, which keeps the pair saturated at VSREF = 0.3 V
-xmp1 firstp INP tail VDD sg13_hv_pmos w=1570u l=3.7u ng=157 as=628p ad=628p ps=3266u pd=3266u
-xmp2 firstn INN tail VDD sg13_hv_pmos w=1570u l=3.7u ng=157 as=628p ad=628p ps=3266u pd=3266u
+xmp1 firstp INP tail VDD sg13_hv_pmos w=1570u l=3.7u ng=157 as=299.8p ad=299.8p ps=1640u pd=1640u
+xmp2 firstn INN tail VDD sg13_hv_pmos w=1570u l=3.7u ng=157 as=299.8p ad=299.8p ps=1640u pd=1640u
 
 * first-stage loads
 * four in series make a 10u/40u device, gm/id near 5 and 400 um2, which keeps their flicker noise below the pair's
-xmn3a firstp cmfb load3a VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
-xmn3b load3a cmfb load3b VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
-xmn3c load3b cmfb load3c VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
-xmn3d load3c cmfb VSS VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
-xmn4a firstn cmfb load4a VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
-xmn4b load4a cmfb load4b VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
-xmn4c load4b cmfb load4c VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
-xmn4d load4c cmfb VSS VSS sg13_hv_nmos w=10u l=10u ng=12 as=4p ad=4p ps=29.6u pd=29.6u
+xmn3a firstp cmfb load3a VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
+xmn3b load3a cmfb load3b VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
+xmn3c load3b cmfb load3c VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
+xmn3d load3c cmfb VSS VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
+xmn4a firstn cmfb load4a VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
+xmn4b load4a cmfb load4b VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
+xmn4c load4b cmfb load4c VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
+xmn4d load4c cmfb VSS VSS sg13_hv_nmos w=10u l=10u ng=12 as=2.15p ad=1.9p ps=16.83u pd=14.56u
 
 * cmfb error amplifier
 * two 0.5/10 in series halve the pair's w/l, which keeps the common-mode loop gain low, clear of the diode pole
@@ -45,13 +45,13 @@ xmd2d diode2c cmref VSS VSS sg13_hv_nmos w=0.833u l=10u ng=1 as=0.33p ad=0.33p p
 
 * output stage
 * weak inversion at the 1.5 uA floor for the most gm into the load capacitance
-xmn5 OUTP firstp VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
-xmn6 OUTN firstn VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=4p ad=4p ps=21.6u pd=21.6u
+xmn5 OUTP firstp VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmn6 OUTN firstn VSS VSS sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * loads are eight times the iload diode, so the diode costs little supply current
 * L = 5u keeps the output resistance up at 20 uA
 xmpl ILOAD ILOAD VDD VDD sg13_hv_pmos w=2.5u l=5u ng=1 as=1p ad=1p ps=5.8u pd=5.8u
-xmp5 OUTP ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=41.6u pd=41.6u
-xmp6 OUTN ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=8p ad=8p ps=41.6u pd=41.6u
+xmp5 OUTP ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmp6 OUTN ILOAD VDD VDD sg13_hv_pmos w=20u l=5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * miller compensation
 * 30 pF puts the unity-gain frequency well below the output pole set by 1.5 uA into 13 pF
