@@ -9,5 +9,6 @@ vdd vdd 0 {vdd}
 .include corner.inc
 
 .include levels.inc
+.include dac_trim.inc
 
 .end
