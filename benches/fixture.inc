@@ -4,11 +4,16 @@
 * nodeset_trim picks the nodeset of the trim's 27 C and 3.3 V while the search runs
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=0 trim_b4=0 nodeset_trim=0
 
+* input common mode above vcm, zero but in benches/function_cm.sp
+.param cm_offset=0
+
 .include ../spice/lpf.spice
 .include nodeset.inc
 
 * 1 uA reference with 100 MOhm across it
-iref 0 iref 1u
+* iref_late holds it at zero until iref_delay after the supply ramp, for the start-up bench's late case
+.param iref_late=0 iref_delay=0.3m
+iref 0 iref dc 1u pwl(0 {1u*(1-iref_late)} {iref_delay} {1u*(1-iref_late)} {iref_delay+10u} 1u)
 rref 0 iref 100meg
 
 * trim pins at the supply's level for a set bit
@@ -19,7 +24,8 @@ vtrim3 trim3 0 {vdd*trim_b3}
 vtrim4 trim4 0 {vdd*trim_b4}
 
 * differential driver, 1 kOhm per side, common mode following vcm
-ecm drivecm 0 vcm 0 1
+ecm drivecm cmshift vcm 0 1
+vcmshift cmshift 0 {cm_offset}
 vsigp sigp drivecm dc 0 ac 0.5 sin(0 {amp} {freq})
 vsign sign drivecm dc 0 ac 0.5 180 sin(0 {-amp} {freq})
 rsigp sigp inp 1k
