@@ -200,6 +200,115 @@ offset, 30 samples             tt       6.6 mV            6.4 mV           8 mV
 
 The ten-finger figures for idd, input_current and pm_cm_int1 are the earlier ones in this document and the sign-off run. Both noise figures are from ``noise --corner sf``, and both drift figures from ``drift --corner ss`` at 85 C and 3.0 V. The noise falls because the cells' flicker noise falls with their area and the sinks carry less current. The stability bench at tt (pm_cm_int1 60.0 degrees) and the start-up bench at ff (0.21 ms) meet their rows. A cell device now has 494 um2 of gate instead of 380 um2, so the cells' share of the offset falls. The offset bench was run at tt only.
 
+DAC slope against code
+----------------------
+
+The budget above holds r = dU(ss, -40 C) / dU(ff, -40 C) fixed, which is true only while the DAC current has one temperature curve at every code. The fast corners hold low codes (ff with cap bcs code 2, sf code 7), where the offset device gives about 95 and 85 percent of the DAC current, while ss with cap wcs, which binds VG, holds code 29 to 30, where it gives about 55 percent. A shaping current Ish(T) that is zero at and above a crossing temperature T0 near 27 C is therefore added to the offset device's reference and taken, 1.27 times larger, from the units' reference. At -40 C the offset current rises by alpha and every unit falls by 1.27 alpha, so the DAC current at code 29.5 stays flat in temperature and VG at ss does not move, while the low codes get the rise that widens the window at the fast, cold corners.
+
+With an ideal shaping current on the schematic, alpha of 0.23 gave -46.5 dB at ff, -40 C, 3.6 V and -46.2 dB at sf, -40 C, 3.0 V, and alpha of 0.30 gave -47.3 and -46.7 dB, VG room at ss of 0.050 V at -40 C and 0.0285 V at 85 C (unchanged), and 2.501 kHz at ff, -40 C, 3.6 V (Anti-alias filter macro: architecture, section Second revision). sf reaches -46 dB at alpha of about 0.20, and the drift row at ff, -40 C, 3.6 V (2.60 kHz) caps alpha at about 0.37. Once the trim's landing half a step high is counted at code 0, the usable window is 0.20 to 0.32, and the design aims at 0.26.
+
+Circuit
+~~~~~~~
+
+The shaping generator is a block of its own (``shape``), self-biased from VDD, placed beside the tuning block.
+
+==========================  ===============================================================================
+part                        what it does
+==========================  ===============================================================================
+PTAT core                   pnpMPA Q1 (one unit) and Q2 (eight units), a matched NMOS pair over them and a
+                            PMOS mirror on top; R2 in series with Q2 sets Ip = dVBE / R2
+CTAT branch                 an NMOS on the core's NMOS gate line, its source on R1, so Ic = VBE1 / R1
+                            (its VGS matches the core's diode at T0, where Ic = Ip)
+difference and clip         a PMOS copy of Ic and an NMOS copy of Ip meet at one node, whose NMOS diode
+                            takes Ic - Ip; below zero the node falls and the diode carries nothing
+outputs                     from the diode's gate line: ISO, an NMOS sink on the offset line; ISU, through a
+                            PMOS turn-around, a source into the units' line, 1.27 times ISO by mirror ratio
+start-up                    a weak pull-up on a node that turns on an NMOS from the PMOS gate line to the NMOS
+                            gate line while the core is off; the core's NMOS gate line pulls it down once
+                            the core runs
+==========================  ===============================================================================
+
+R1 and R2 are series strings of one rppd unit, so T0 is set by their ratio and the pnp's VBE, and only alpha scales with the sheet resistance (1/R, 234 to 286 ohm/sq over the res corners). R1 / R2 = 12 puts T0 near 33 C, and the ratio is set in steps of one unit of R1 (about 1.4 K each) to T0 = 26 C, just below the trim temperature, so that the trim never sees the shaping and the hot end keeps today's levels.
+
+The tuning block gets two new reference lines at a quarter of the old line current, each a PMOS diode fed by an NMOS from the IREF diode, both 10/40 (four 10/10 fingers in series), so the line keeps the old diode's width and gate pitch: PBO for the offset device (13.6/10, 1.36 uA) and PBU for the units (1/30 each, about 36.7 nA in place). Devices of 2.5/10 would give 237 nA instead of 250 nA and a temperature slope of their own (review item S1). ISO adds to PBO's diode current and ISU replaces part of PBU's. The summing-level follower's bias (xmb) stays on the old PB line, which is not shaped, because VSREF would otherwise move by 19 to 35 mV at -40 C.
+
+Levels
+~~~~~~
+
+Hand figures from one pnpMPA (2 um2 emitter) and rppd in ngspice at tt (VBE at 100 nA: 0.797 V at -40 C, 0.677 V at 27 C, 0.570 V at 85 C; dVBE for eight to one: 42.4, 54.6 and 65.2 mV; rppd within 1 percent from -40 to 85 C), with R2 = 10 units and R1 = 120 units of 52 kOhm (0.5/100 um each).
+
+======================  =========  =========  =========  =========
+quantity                -40 C      27 C       32 C       85 C
+======================  =========  =========  =========  =========
+Ip = dVBE / R2          82 nA      105 nA     107 nA     125 nA
+Ic = VBE1 / R1          127 nA     109 nA     107 nA     91 nA
+Ish = Ic - Ip           45 nA      4 nA       0          0 (clipped)
+======================  =========  =========  =========  =========
+
+Ish rises by about 0.61 nA/K below T0, about 40 nA at -40 C with T0 at 26 C. Mirrored at about 1.6 into PBO (65 nA) and 1.27 times that into PBU (82.5 nA), it gives alpha = 65 nA / 0.25 uA = 0.26, 0.236 at res wcs and 0.289 at res bcs. The figures above are for R1 = 120 units, whose T0 is 33 C.
+
+Budgets
+~~~~~~~
+
+========================================  ==========================================================================
+quantity                                  budget
+========================================  ==========================================================================
+alpha, nominal and over res corners       0.26, 0.236 to 0.289, inside the usable 0.20 to 0.32
+T0                                        26 C nominal. One sigma of about 2 K: 1.6 K from the NMOS pair's offset
+                                          (0.49 mV between two 20/20 devices, 3 K/mV on dVBE, so the pair gets more
+                                          area), 0.2 K from the PMOS mirror, 0.2 K from the pnp over the hbt corners,
+                                          0.15 K from the R1/R2 ratio and about 1.5 K from the difference copies at 0.9
+                                          percent, which are sized for 0.5 percent. The kit has no pnpMPA mismatch
+                                          model, so Q1 against Q2 is an assumption. Below 27 C alpha shrinks to alpha
+                                          (T0 + 40) / 67 (0.21 at res wcs and T0 - 3 sigma); above it the hot end
+                                          loses 0.034 uVrms a kelvin at ss, 85 C, cap bcs
+supply current at tt                      core 0.21, CTAT branch 0.11, difference copies 0.22, start-up 0.02 and
+                                          outputs 0.01 uA at 27 C, plus the two quarter lines 0.5 uA: 1.07 uA of
+                                          the 2.11 uA of room. If more is needed, the follower's PB line can also
+                                          run at a quarter (0.75 uA less)
+noise, 10 Hz to 2 kHz                     0.2 uVrms of the 0.40 uVrms of room at both temperature ends, for the
+                                          shaping, the quarter lines and T0 above 27 C (0.17 uVrms at T0 + 3 sigma).
+                                          Shaping and line noise reach VG, common to every cell, and the output only
+                                          through cell mismatch; at 85 C the shaping is clipped and only the quarter
+                                          lines add noise
+VG room at ss, 3.0 V                      unchanged at both ends: the DAC is flat at code 29.5 at -40 C, and at 85 C
+                                          the shaping is zero, as at the trim
+trim range at 27 C, 3.3 V                 at code 2 each nA of Ish left at 27 C adds 8 nA of DAC current (0.22 of
+                                          a step); with T0 at 26 C nothing is left, and at T0 + 3 sigma (32 C) the ff,
+                                          cap bcs code falls by about one step, from code 2
+drift at ff, -40 C, 3.6 V                 about 2.45 to 2.50 kHz at alpha 0.26 to 0.29, limit 2.60 kHz
+start-up                                  the core starts from zero with IREF late; codes 0 and 31 differ by 31
+                                          units and Ish at -40 C lies in its window after a VDD ramp, at both
+                                          temperature ends
+the core's loop                           its return ratio through the PMOS mirror stays below 1 at every corner
+                                          (the degeneration by R2 makes it so); the bench prints it
+========================================  ==========================================================================
+
+DAC compliance limits the flatness at ss, -40 C, 3.0 V, where the offset device is already out of saturation (VDD - VG = 0.151 V). There the error lowers the DAC current, the safe direction for VG, and the level table records it.
+
+Verification
+~~~~~~~~~~~~
+
+The drift bench prints the DAC current and the offset device's current at the held code at the corner's own temperature and at 27 C, with the generator's Ip, Iso and Isu, so the alpha that each corner gets is on record (at the ss code the DAC current alone hardly moves, by design). The start-up bench ramps VDD with IREF present and with IREF arriving late, and checks VG, VSREF and NSG against the operating point, the generator's Ip at both temperature ends (at least 38 nA, since a clipped Ish cannot tell a dead core at 85 C), the code span and Ish at -40 C (40 to 51 nA over the res corners at the nominal ratio). The crossings add ff and sf at -40 C with the res end opposite to the cap end, where alpha is smallest. thd, drift, vg_room, noise, offset, idd and every phase margin are rerun at every corner, and noise at ss, 85 C, cap bcs with T0 moved to its worst.
+
+Summing level against VSREF
+---------------------------
+
+The replica cell rests on VSREF, while the sink units need about 0.335 V to saturate. At the cold corners VSREF is lower than that, so the summing nodes settle where the units, partly in triode, carry the cells' current. The gap takes Ub from the cells without moving VG, because the stack rests on VSREF. ``headroom`` (``make headroom``, on the core's schematic) prints each summing node's gap to VSREF and each sink unit's drain-end finger against its saturation voltage.
+
+Two ways of closing the gap were run on copies of the netlist at sf, -40 C (thd, headroom) and for noise at sf, -40 C and ss, 85 C, both with cap bcs, all on the core's schematic (``--schematic``):
+
+==========================================  =========  ============  ============  ===========  ===========
+netlist                                     gap, S1    sink margin   THD, sf       noise, sf    noise, ss
+                                                                     -40 C         -40 C        85 C
+==========================================  =========  ============  ============  ===========  ===========
+present                                     87.7 mV    -114 mV       -44.60 dB     39.00 uV     39.59 uV
+degeneration halved (six 4/10 fingers)      43.0 mV    -43 mV        -45.58 dB     44.55 uV     44.07 uV
+replica cell on the summing nodes' mean     960 mV     +1056 mV      -42.79 dB     15.43 uV     22.73 uV
+==========================================  =========  ============  ============  ===========  ===========
+
+Halving the degeneration halves the gap and buys 1.0 dB at sf, but the sinks' thermal and flicker noise then take the noise row to 44 to 45 uVrms, 4 to 5 uVrms over its limit. Resting the replica cell on the summing nodes (an ideal average, to bound the lever) removes the only level that defines the summing nodes' common mode, because the sinks then track the cells at any level. The summing nodes float up to 1.17 V, the cells' drop collapses to 88 mV and THD gets worse. Neither pays, so neither was built, and the lever at sf is the DAC slope instead.
+
 Budgets
 -------
 
