@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff area records nodeset pwell layout layout-check layout-picture ota crossings shape plots
+.PHONY: setup results test unit signoff area records nodeset pwell layout layout-check layout-picture ota crossings shape plots psrr
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -88,6 +88,10 @@ crossings: setup layout
 # the trimmed response against the ideal butterworth at the five corners; no row uses it, so ci does not run it
 shape: setup layout
 	signoff sim signoff/lpf.toml shape --corner tt,ss,ff,sf,fs -j 2
+
+# output per volt of vdd ripple at the five corners; no row uses it, so ci does not run it
+psrr: setup layout
+	signoff sim signoff/lpf.toml psrr --corner tt,ss,ff,sf,fs -j 2 --out build/psrr
 
 # datasheet plots
 # signoff sim exits 1 when a row misses its limit, as thd does at ff, -40 C, so make goes on past the thd and
