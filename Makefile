@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff area records nodeset pwell layout layout-check layout-picture ota crossings shape plots headroom
+.PHONY: setup results test unit signoff area records nodeset pwell layout layout-check layout-picture ota crossings shape plots headroom psrr integration
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -92,6 +92,10 @@ shape: setup layout
 # summing levels, sink and dac room above saturation at both temperature ends, on the core's schematic, outside ci
 headroom: setup layout
 	signoff sim signoff/lpf.toml headroom --schematic --corner tt,ss,ff,sf,fs --at temp=-40,85 -j 3 --out build/headroom
+
+# output per volt of vdd ripple at the five corners; no row uses it, so ci does not run it
+psrr: setup layout
+	signoff sim signoff/lpf.toml psrr --corner tt,ss,ff,sf,fs -j 2 --out build/psrr
 
 # datasheet plots
 # signoff sim exits 1 when a row misses its limit, as thd does at ff, -40 C, so make goes on past the thd and
