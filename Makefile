@@ -97,6 +97,10 @@ headroom: setup layout
 psrr: setup layout
 	signoff sim signoff/lpf.toml psrr --corner tt,ss,ff,sf,fs -j 2 --out build/psrr
 
+# the integrator's figures: input impedance, alias rejection, sensitivity to iref and settling after a code step
+integration: setup layout
+	signoff sim signoff/lpf.toml integration --corner tt,ss,ff,sf,fs -j 2 --out build/integration
+
 # datasheet plots
 # signoff sim exits 1 when a row misses its limit, as thd does at ff, -40 C, so make goes on past the thd and
 # noise runs; plots.py then refuses any run that left no figure or file.
