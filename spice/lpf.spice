@@ -12,7 +12,7 @@
 + S1P S1N X1P X1N Y1P Y1N V1P V1N CMS1 CMI1 S2P S2N X2P X2N Y2P Y2N CMS2 CMI2 VG VSREF
 
 xbias IREF PB IB1 IB2 VDD VSS bias
-xtune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF PB VG VCM VSREF RT NSG IL1 IL2 VDD VSS tune
+xtune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF PB PBO PBU VG VCM VSREF RT NSG IL1 IL2 VDD VSS tune
 xcore INP INN S1P S1N V1P V1N S2P S2N OUTP OUTN VG VCM VSREF RT NSG VDD VSS rarray
 
 * first integrator, lossy through rq
@@ -64,6 +64,8 @@ cw18 IB1 VSS 50f
 cw19 IB2 VSS 50f
 cw20 PB VSS 50f
 cw21 IREF VSS 50f
+cw24 PBO VSS 50f
+cw25 PBU VSS 50f
 
 * the otas' common-mode sense taps, 200 um each
 cw22 CMS1 VSS 20f

@@ -1,6 +1,6 @@
 * tuning generator: trim dac, summing-level follower, replica-cell regulation and mirrors
 
-* dac unit: three 1/10 pmos in series, about 1/30 of the 1 uA reference
+* dac unit: three 1/10 pmos in series, 0.133 times the pbu line, about 36.7 nA in place
 .subckt dacunit d pb vdd
 xm1 n1 pb vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm2 n2 pb n1 vdd sg13_hv_pmos w=1u l=10u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -16,55 +16,76 @@ xmn tb t vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 xms vg tb d vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends dacswitch
 
-.subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB VG VCM VSREF RT NSG IL1 IL2 VDD VSS
+.subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB PBO PBU VG VCM VSREF RT NSG IL1 IL2 VDD VSS
 
-* dac offset current, 1.36 times the reference, for the longer cells
-xmi0 VG PB VDD VDD sg13_hv_pmos w=13.6u l=10u ng=2 ad=2.31p as=4.62p pd=14.53u ps=29.06u
+* dac reference lines at a quarter of the reference each, so the shaping current can lift one and lower the other
+* 10/40 feeders and diodes keep the old 10/10 line's width, so each line is the old one divided by four
+* pbo sets the offset device, and the shaper's iso adds to its diode current
+xfo1 fo1 NB VSS VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xfo2 fo2 NB fo1 VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xfo3 fo3 NB fo2 VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xfo4 PBO NB fo3 VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdo1 do1 PBO VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdo2 do2 PBO do1 VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdo3 do3 PBO do2 VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdo4 PBO PBO do3 VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* pbu sets the units, and the shaper's isu takes over part of its diode current
+xfu1 fu1 NB VSS VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xfu2 fu2 NB fu1 VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xfu3 fu3 NB fu2 VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xfu4 PBU NB fu3 VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdu1 du1 PBU VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdu2 du2 PBU du1 VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdu3 du3 PBU du2 VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xdu4 PBU PBU du3 VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* dac offset current, 5.44 times the pbo line, 1.36 uA, for the longer cells
+xmi0 VG PBO VDD VDD sg13_hv_pmos w=13.6u l=10u ng=2 as=4.624p ad=2.584p ps=28.56u pd=14.36u
 
 * bit 0
-xu0a d0 PB VDD dacunit
+xu0a d0 PBU VDD dacunit
 xs0 TRIM0 d0 VG VDD VSS dacswitch
 
 * bit 1
-xu1a d1 PB VDD dacunit
-xu1b d1 PB VDD dacunit
+xu1a d1 PBU VDD dacunit
+xu1b d1 PBU VDD dacunit
 xs1 TRIM1 d1 VG VDD VSS dacswitch
 
 * bit 2
-xu2a d2 PB VDD dacunit
-xu2b d2 PB VDD dacunit
-xu2c d2 PB VDD dacunit
-xu2d d2 PB VDD dacunit
+xu2a d2 PBU VDD dacunit
+xu2b d2 PBU VDD dacunit
+xu2c d2 PBU VDD dacunit
+xu2d d2 PBU VDD dacunit
 xs2 TRIM2 d2 VG VDD VSS dacswitch
 
 * bit 3
-xu3a d3 PB VDD dacunit
-xu3b d3 PB VDD dacunit
-xu3c d3 PB VDD dacunit
-xu3d d3 PB VDD dacunit
-xu3e d3 PB VDD dacunit
-xu3f d3 PB VDD dacunit
-xu3g d3 PB VDD dacunit
-xu3h d3 PB VDD dacunit
+xu3a d3 PBU VDD dacunit
+xu3b d3 PBU VDD dacunit
+xu3c d3 PBU VDD dacunit
+xu3d d3 PBU VDD dacunit
+xu3e d3 PBU VDD dacunit
+xu3f d3 PBU VDD dacunit
+xu3g d3 PBU VDD dacunit
+xu3h d3 PBU VDD dacunit
 xs3 TRIM3 d3 VG VDD VSS dacswitch
 
 * bit 4
-xu4a d4 PB VDD dacunit
-xu4b d4 PB VDD dacunit
-xu4c d4 PB VDD dacunit
-xu4d d4 PB VDD dacunit
-xu4e d4 PB VDD dacunit
-xu4f d4 PB VDD dacunit
-xu4g d4 PB VDD dacunit
-xu4h d4 PB VDD dacunit
-xu4i d4 PB VDD dacunit
-xu4j d4 PB VDD dacunit
-xu4k d4 PB VDD dacunit
-xu4l d4 PB VDD dacunit
-xu4m d4 PB VDD dacunit
-xu4n d4 PB VDD dacunit
-xu4o d4 PB VDD dacunit
-xu4p d4 PB VDD dacunit
+xu4a d4 PBU VDD dacunit
+xu4b d4 PBU VDD dacunit
+xu4c d4 PBU VDD dacunit
+xu4d d4 PBU VDD dacunit
+xu4e d4 PBU VDD dacunit
+xu4f d4 PBU VDD dacunit
+xu4g d4 PBU VDD dacunit
+xu4h d4 PBU VDD dacunit
+xu4i d4 PBU VDD dacunit
+xu4j d4 PBU VDD dacunit
+xu4k d4 PBU VDD dacunit
+xu4l d4 PBU VDD dacunit
+xu4m d4 PBU VDD dacunit
+xu4n d4 PBU VDD dacunit
+xu4o d4 PBU VDD dacunit
+xu4p d4 PBU VDD dacunit
 xs4 TRIM4 d4 VG VDD VSS dacswitch
 
 * summing level: rhigh divider at 5/14 of vdd
@@ -89,7 +110,7 @@ xca va VSS cap_cmim w=20u l=20u
 * flipped voltage follower: mf holds its current, ms sinks the stack and replica currents
 * l = 10u like the cells, so vsref falls where their vt rises
 xmf fx va VSREF VSS sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* half the pb line, 0.5 uA
+* half the pb line, 0.5 uA, which the shaping never reaches
 xmb fx PB VDD VDD sg13_hv_pmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * wide and short, it sinks the dac and replica currents, about 4 uA, at a low gate level
 xms VSREF fx VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
