@@ -23,13 +23,13 @@ vtrim2 trim2 0 {vdd*trim_b2}
 vtrim3 trim3 0 {vdd*trim_b3}
 vtrim4 trim4 0 {vdd*trim_b4}
 
-* differential driver, 1 kOhm per side, common mode following vcm
+* differential driver, 2 kOhm per side, the most that the datasheet allows, common mode following vcm
 ecm drivecm cmshift vcm 0 1
 vcmshift cmshift 0 {cm_offset}
 vsigp sigp drivecm dc 0 ac 0.5 sin(0 {amp} {freq})
 vsign sign drivecm dc 0 ac 0.5 180 sin(0 {-amp} {freq})
-rsigp sigp inp 1k
-rsign sign inn 1k
+rsigp sigp inp 2k
+rsign sign inn 2k
 
 * next stage, 10 pF on each output
 cloadp outp 0 10p

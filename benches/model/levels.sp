@@ -16,10 +16,10 @@ rref 0 iref 100meg
 vil1 vdd il1 1
 vil2 vdd il2 1
 
-* the driver through 1 kOhm, and the ota outputs held at vcm by their common-mode loops
+* the driver through 2 kOhm, and the ota outputs held at vcm by their common-mode loops
 ecm drivecm 0 vcm 0 1
-rsigp drivecm inp 1k
-rsign drivecm inn 1k
+rsigp drivecm inp 2k
+rsign drivecm inn 2k
 ev1p v1p 0 vcm 0 1
 ev1n v1n 0 vcm 0 1
 eoutp outp 0 vcm 0 1
