@@ -70,12 +70,13 @@ ota: setup
 	BLOCK=ota1 benches/blocks/ota_loop.sh build/ota
 	BLOCK=ota1 DECK=ota_dc.sp benches/blocks/ota_loop.sh build/ota
 
-# each block's shortest bench once at the crossings of the specification's ranges, outside ci
+# each block's shortest bench once at the crossings of the specification's ranges, and the stability bench
+# for the tuning block's loops (about 5 minutes a crossing), outside ci
 CROSSINGS = ss_bcs ff_wcs ff_low ff_cold tt_bcs tt_wcs
 crossings: setup layout
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
-		for bench in cells drift; do \
+		for bench in cells drift stability; do \
 			log=build/crossings/$$bench.$$corner.log; \
 			signoff sim benches/crossings/crossings.toml $$bench --corner $$corner > $$log 2>&1; \
 			grep '^row' $$log || { echo "$$bench $$corner: no row printed, see $$log"; status=1; }; \

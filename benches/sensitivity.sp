@@ -5,7 +5,8 @@
 .include probed.inc
 
 xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0
-+ s1p s1n x1p x1n y1p y1n y1p y1n cmi1 cmi1 s2p s2n x2p x2n outp outn cmi2 cmi2 vg vsref probed
++ s1p s1n x1p x1n y1p y1n y1p y1n cmi1 cmi1 s2p s2n x2p x2n outp outn cmi2 cmi2 vg vsref
++ rt rt vpr vpr fx fx probed
 vdd vdd 0 {vdd}
 
 * test sources, all zero until altered

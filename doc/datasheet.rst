@@ -125,6 +125,6 @@ The model also gives THD against amplitude and frequency, the corner against cod
 Area
 ----
 
-The macro takes about 1.02 mm2 (``make area``). The resistor-cell core is drawn and measures 291.3 um by 312.2 um (0.091 mm2). The rest is an estimate from the schematics: the MIM capacitors (integrating, Miller and the tuning block's) take 0.776 mm2 of plate and 0.790 mm2 with their edges, and the OTAs, tuning block and bias 0.045 mm2 of device area, counted at three times that when drawn. The drawn core is in ``doc/rarray_layout.png``.
+The macro takes about 1.02 mm2 (``make area``). The resistor-cell core is drawn and measures 291.3 um by 312.2 um (0.091 mm2). The rest is an estimate from the schematics: the MIM capacitors (integrating, Miller and the tuning block's) take 0.778 mm2 of plate and 0.793 mm2 with their edges, and the OTAs, tuning block and bias 0.045 mm2 of device area, counted at three times that when drawn. The drawn core is in ``doc/rarray_layout.png``.
 
 .. image:: rarray_layout.png

@@ -359,6 +359,73 @@ A sink unit's VT error was estimated at tt from about 100 kOhm of degeneration a
 
 The first circuit's sign-off run gave 9.14 mV at sf, -40 C, 3.0 V. Its sources by the same estimate add only to 6.8 mV (OTA1 5.4, OTA2 1.8, cells 1.9, sinks 3.2 mV), so about 6 mV of that run is not accounted for by these entries. The present netlist measures 4.61 mV against its estimate of 4.2 mV.
 
+Tuning loops
+------------
+
+The tuning block holds two loops of its own. The replica regulation loop holds RT at VCM: the error amplifier (xma1 and xma2 with the mirror xml1, xml2) drives the gate line VPR of mr, which feeds the replica cell, and of mk and mq, which copy its current into the sink master and the OTA load pulls. The summing-level follower (mf, mb, ms) holds VSREF at the 5/14 tap of VDD. The second review of the release (item E2) found the regulation loop near oscillation, and no bench measured either loop.
+
+Break points
+~~~~~~~~~~~~
+
+The stability bench opens both loops in place in the trimmed filter with the extracted core, by the double injection that it already uses for the OTA loops, and prints ``pm_replica_deg`` and ``pm_vsref_deg`` with their crossings (``fu_*_khz``) and 1 Hz loop gains (``loop_*_1hz_db``) at the corner's own temperature and at each end of the range that the corner is not at, on the corner's supply and passives with the trimmed code held. Every corner therefore gives both -40 C and 85 C, and tt 27 C as well. The tuning block has three pairs of loop ports, which ``lpfbody`` passes out and ``lpf`` joins, as it joins the OTAs' X and Y ports:
+
+==========  =============================================  ==================================================
+pair        driving side                                   loaded side
+==========  =============================================  ==================================================
+VPA, VPR    the error amplifier's output                   the gate line of mr, mk, mq and the Miller network
+RT, RS      mr's drain, the replica cell, the RT wire      the error amplifier's sense gate (xma1)
+FX, FG      the follower's folding node (mf, mb, cf, Cc)   the gate of its sink ms
+==========  =============================================  ==================================================
+
+The replica loop is judged at VPR, because every return path of the regulation passes there: through mr, RT and the sense gate, and also into the amplifier's other input through VCM, which the stack moves with VSREF (the replica current flows into VSREF) and which the load pulls move through the OTAs and VG. A break at the sense gate leaves that second path closed behind it. At ff, 85 C its return ratio there is 41 dB at -180 deg at 1 Hz, against 72 dB at 0 deg at VPR (``loopcheck --corner ff``, with a plain break that agrees), and holding VCM or VSREF with 1 F brings it back to 72 dB at 0 deg, so there the path through VCM outweighs the sense gate's, and a margin at the sense gate is no margin of the loop. On the released compensation the same return ratio has a resonance near 30 kHz at ss, -40 C, which goes away when VCM, VG or the load-pull lines IL1 and IL2 are held. The follower's every return path passes through ms's gate. Both sides of each break keep their own loads.
+
+The loop check bench (``benches/loopcheck.sp``, no row) holds the double injection against a plain break at a gate: 1e12 H from the driving side keeps the operating point and opens the loop, 1 F couples the AC source onto the gate, and the driving side gets the gate's capacitance (``cgg`` at the operating point) in its place. At ss, -40 C (``loopcheck --corner ss``) on the present netlist the two agree within 0.07 dB and 0.93 deg up to 10 MHz at the sense gate (98.65 against 98.70 deg of margin) and within 0.18 dB and 0.57 deg at ms's gate (81.93 against 82.04 deg); the double injection at VPR gives 99.19 deg there.
+
+Compensation
+~~~~~~~~~~~~
+
+On the released netlist the regulation loop had 70 to 75 dB of loop gain and crossed at 0.63 to 1.0 MHz with 8.8 to 17.3 deg of margin: the 1.35 pF from VPR to VDD was its dominant pole, and RT's 0.66 MOhm put the second pole inside the crossing. The follower had 53 to 90 dB and two poles of its own at a few kHz (FX at about 100 MOhm and VSREF), and crossed at 1.3 to 2.1 MHz with 1.6 to 3.3 deg, except at ff, 85 C (50.8 deg, where its loop gain is 53 dB).
+
+The regulation loop now has a Miller capacitor of 2 pF with a nulling resistor of 180 kOhm (rppd) from VPR to RT across mr, and the capacitor to VDD is gone. Cc makes the amplifier's output the dominant pole and splits RT's pole away, and the resistor, above 1/gm of mr (about 65 kOhm), puts Cc's zero in the left half plane near 0.7 MHz. The follower has 3 pF from FX to VSREF, Miller across ms: FX becomes the dominant pole, and above mf's zero at gm/Cc (about 0.3 MHz) FX follows VSREF, ms acts as a diode on VSREF and the loop falls on a single pole to its crossing. Neither change draws current or moves a DC level. The choices were run on copies of the netlist over all eleven corner and temperature points, with ideal capacitors and resistors (least margin of the replica loop at VPR, and of the follower):
+
+=====================================================  ===============  ===============
+change                                                 replica (least)  follower (least)
+=====================================================  ===============  ===============
+released netlist                                       8.8 deg          1.6 deg
+a quarter of the tail current and 5.4 pF to VDD        50.6 deg (ss,    not run
+                                                       -40 C only)
+Cc 2 pF, 100 kOhm, 1.35 pF to VDD kept; follower 3 pF  56.6 deg         72.4 deg
+Cc 2 pF, 100 kOhm, no cap to VDD; follower 3 pF        64.6 deg         72.6 deg
+and follower 2 pF                                      64.7 deg         63.5 deg
+Cc 2 pF, 150 kOhm; follower 3 pF                       72.5 deg         72.6 deg
+Cc 2 pF, 220 kOhm; follower 3 pF                       83.3 deg         72.5 deg
+Cc 3 pF, 150 kOhm; follower 3 pF                       75.4 deg         72.7 deg
+=====================================================  ===============  ===============
+
+A lower gain-bandwidth (a quarter of the tail current) needs a dominant capacitance four times larger for the same crossing, and the capacitor to VDD only loads VPR and holds RT's split pole down. With 220 kOhm the loop gain runs flat a few dB under 0 dB above the crossing at ss, -40 C, so the resistor is 180 kOhm of rppd, whose spread over corners and temperature is within 10 percent where rhigh's is a factor of two. The new capacitors hold 2000 and 1332 um2 of cap_cmim, and the 900 um2 of the old one go, so the macro grows by 0.003 mm2 (``make area``: 1.019 mm2, from 1.016 mm2).
+
+``stability`` at the five corners, pm_replica / pm_vsref (crossing in kHz), before and after the change:
+
+======  ======  ==========================  ==========================
+corner  temp    before                      after
+======  ======  ==========================  ==========================
+tt      27 C    13.3 (785) / 2.1 (1787)     85.3 (260) / 75.3 (754)
+tt      -40 C   11.3 (985) / 1.6 (2074)     93.1 (320) / 78.0 (926)
+tt      85 C    14.9 (654) / 2.7 (1565)     79.7 (221) / 73.4 (634)
+ss      -40 C   13.9 (952) / 2.9 (2018)     99.2 (311) / 82.0 (941)
+ss      85 C    15.7 (631) / 3.3 (1476)     82.9 (211) / 75.8 (607)
+ff      85 C    12.0 (666) / 50.8 (1273)    73.1 (241) / 76.9 (619)
+ff      -40 C   8.8 (1010) / 1.6 (2100)     86.1 (340) / 75.0 (897)
+sf      -40 C   8.8 (1013) / 1.6 (2085)     87.0 (348) / 75.7 (887)
+sf      85 C    12.6 (673) / 2.1 (1577)     74.3 (244) / 70.2 (612)
+fs      85 C    17.3 (629) / 2.9 (1530)     84.1 (208) / 75.6 (636)
+fs      -40 C   14.1 (947) / 2.0 (2033)     98.8 (309) / 80.1 (936)
+======  ======  ==========================  ==========================
+
+The least margins are 73.1 deg (replica, ff, 85 C) and 70.2 deg (follower, sf, 85 C). Margins above 90 deg come from the resistor's left-half-plane zero near the crossing; the gain margin of the replica loop is about 23 dB at ss, -40 C and at ff, 85 C, where the follower's phase does not reach -180 deg below 100 MHz. The OTA loops' margins (within 0.02 deg), start-up (0.19 to 0.26 ms, fs the longest at 0.264 ms before and after), idd at tt (57.89 uA) and the drift bench at ss (1.566 kHz and 0.028 V of VG room at 85 C, 3.0 V) are unchanged. ``noise --corner ss`` gives 39.615 uVrms at 85 C, cap bcs, against 39.595 uVrms on the released netlist in the same run (39.52 uVrms at -40 C in both); the 0.02 uVrms were not traced further, and 0.385 uVrms of room is left. At the six crossings of ``benches/crossings/crossings.toml`` the stability bench gives at least 72.7 deg (replica) and 69.1 deg (follower), both at ff, 85 C, 3.0 V, passives bcs.
+
+Runs: ``stability --corner tt,ss,ff,sf,fs`` before and after, ``loopcheck --corner ss``, ``startup --corner tt,ss,ff,sf,fs`` before and after, ``drift --corner ss``, ``supply --corner tt``, ``noise --corner ss`` before and after, ``area``, and ``signoff sim benches/crossings/crossings.toml stability`` at the six crossings.
+
 Response shape
 --------------
 
@@ -502,12 +569,12 @@ From zero, an operating point of the filter takes dynamic gmin stepping, about 1
 
 The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and the 32 codes of each in two runs of sixteen side by side; ``trim --corner ss`` took 1.5 minutes of wall time and 6 CPU minutes, about 3.5 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
 
-The model bench takes about 50 s at one corner and 2 minutes for all five side by side (``model --corner tt,ss,ff,sf,fs -j 5``), most of it the drift deck's trim. The whole ``.ci/run`` on a clean clone, before the model bench, took 24 minutes of wall time and 179 CPU minutes on 8 cores with the extracted core, within the 30-minute aim; the filter's spec check took 1349 s of it.
+The stability bench measures the tuning block's loops at both ends of the temperature range, and every analysis at the temperature that the corner is not at steps gmin, so the five corners side by side (``stability --corner tt,ss,ff,sf,fs -j 5``) take 7.8 minutes of wall time and 20 CPU minutes, tt (three temperatures) the longest, against 1.9 and 6 minutes before. The model bench takes about 50 s at one corner and 2 minutes for all five side by side (``model --corner tt,ss,ff,sf,fs -j 5``), most of it the drift deck's trim. The whole ``.ci/run`` on a clean clone, before the model bench, took 24 minutes of wall time and 179 CPU minutes on 8 cores with the extracted core, within the 30-minute aim; the filter's spec check took 1349 s of it.
 
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that no sign-off corner reaches: the cell-pair bench for the drawn core (extracted), the drift bench for the tuning block and the bias (trim at 27 C and 3.3 V, then the corner and VG room at the crossing), and the OTA loop bench with model loads for each OTA block. The corners are in ``benches/crossings/crossings.toml`` and in the OTA bench's own table.
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges that no sign-off corner reaches: the cell-pair bench for the drawn core (extracted), the drift bench for the tuning block and the bias (trim at 27 C and 3.3 V, then the corner and VG room at the crossing), the stability bench for the tuning block's two loops (section Tuning loops), and the OTA loop bench with model loads for each OTA block. The corners are in ``benches/crossings/crossings.toml`` and in the OTA bench's own table.
 
 =========================================  ===========  ==========  ========  ================  ================
 crossing                                   cell THD     corner      VG room   ota PM dm / cm    ota1 PM dm / cm

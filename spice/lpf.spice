@@ -8,11 +8,15 @@
 
 * the filter's body, with each ota's inputs (x), outputs (y) and cmfb input (cmi) on ports of their own
 * lpf joins them to the network; the stability and sensitivity benches put probes between them
+* the tuning block's loops are opened the same way: VPA (the error amplifier's output) against VPR (the
+* gate line of the replica mirrors), RT (the replica cell and mr's drain) against RS (the error
+* amplifier's sense gate), and FX (the follower's folding node) against FG (the gate of its sink ms)
 .subckt lpfbody INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 + S1P S1N X1P X1N Y1P Y1N V1P V1N CMS1 CMI1 S2P S2N X2P X2N Y2P Y2N CMS2 CMI2 VG VSREF
++ RT RS VPA VPR FX FG
 
 xbias IREF PB IB1 IB2 VDD VSS bias
-xtune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF PB VG VCM VSREF RT NSG IL1 IL2 VDD VSS tune
+xtune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF PB VG VCM VSREF FX FG RT RS VPA VPR NSG IL1 IL2 VDD VSS tune
 xcore INP INN S1P S1N V1P V1N S2P S2N OUTP OUTN VG VCM VSREF RT NSG VDD VSS rarray
 
 * first integrator, lossy through rq
@@ -69,5 +73,6 @@ cw21 IREF VSS 50f
 
 .subckt lpf INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 xbody INP INN OUTP OUTN VCM IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
-+ S1P S1N S1P S1N V1P V1N V1P V1N CMS1 CMS1 S2P S2N S2P S2N OUTP OUTN CMS2 CMS2 VG VSREF lpfbody
++ S1P S1N S1P S1N V1P V1N V1P V1N CMS1 CMS1 S2P S2N S2P S2N OUTP OUTN CMS2 CMS2 VG VSREF
++ RT RT VPR VPR FX FX lpfbody
 .ends lpf

@@ -16,7 +16,10 @@ xmn tb t vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 xms vg tb d vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends dacswitch
 
-.subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB VG VCM VSREF RT NSG IL1 IL2 VDD VSS
+* loop ports, joined in pairs by the top (lpf) and opened there by the stability and loop-check benches:
+* FX, the follower's folding node, and FG, the gate of its sink ms; RT, the replica node, and RS, the
+* error amplifier's sense gate; VPA, the error amplifier's output, and VPR, the gate line of mr, mk and mq
+.subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB VG VCM VSREF FX FG RT RS VPA VPR NSG IL1 IL2 VDD VSS
 
 * dac offset current, 1.36 times the reference, for the longer cells
 xmi0 VG PB VDD VDD sg13_hv_pmos w=13.6u l=10u ng=2 ad=2.31p as=4.62p pd=14.53u ps=29.06u
@@ -88,26 +91,52 @@ xca va VSS cap_cmim w=20u l=20u
 
 * flipped voltage follower: mf holds its current, ms sinks the stack and replica currents
 * l = 10u like the cells, so vsref falls where their vt rises
-xmf fx va VSREF VSS sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmf FX va VSREF VSS sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * half the pb line, 0.5 uA
-xmb fx PB VDD VDD sg13_hv_pmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmb FX PB VDD VDD sg13_hv_pmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * wide and short, it sinks the dac and replica currents, about 4 uA, at a low gate level
-xms VSREF fx VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* 2.4 pF on vsref and 0.15 pF on fx set the two poles of the follower's loop
+xms VSREF FG VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* 2.4 pF on vsref and 0.15 pF on fx
 xcs VSREF VSS cap_cmim w=40u l=40u
-xcf fx VSS cap_cmim w=10u l=10u
+xcf FX VSS cap_cmim w=10u l=10u
+* the loop (53 to 90 dB at 1 Hz) has two poles of its own at a few kHz, fx's (about 100 MOhm) and
+* vsref's, and it crossed at 1.3 to 2.1 MHz with 1.6 to 3.3 deg of margin, 51 deg at ff, 85 C (review
+* item E2, stability bench)
+* 3 pF from fx to vsref (Miller across ms) makes fx's pole the dominant one; above mf's zero at
+* gm/Cc (about 0.3 MHz) fx follows vsref, ms acts as a diode on vsref and the loop falls on one pole,
+* gm(ms)/C(vsref), to its crossing at 0.6 to 0.95 MHz with 70 deg or more at every corner and both
+* temperature ends; 2 pF left 63 deg at sf, 85 C; no current, 44.7 um square (2000 um2)
+* top plate on fx, the high-impedance side; the bottom plate's 19 fF to the substrate sits on vsref
+xcfm FX VSREF cap_cmim w=44.7u l=44.7u
+cbfm VSREF VSS 19f
 
 * replica regulation: error amplifier holds rt at vcm through mr
 * 4/4 pair at 0.25 uA each, well above minimum area because its offset moves the replica current
-xma1 ad RT at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xma2 VPR VCM at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xma1 ad RS at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xma2 VPA VCM at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * long mirror load for output resistance
 xml1 ad ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xml2 VPR ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xml2 VPA ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * half the reference, 0.5 uA tail
 xmat at NB VSS VSS sg13_hv_nmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* 1.35 pF on vpr is the regulation loop's dominant pole
-xcr VPR VDD cap_cmim w=30u l=30u
+* compensation: a Miller capacitor with a nulling resistor from the gate line vpr to rt, across mr
+* the 1.35 pF from vpr to vdd left 9 to 17 deg (70 to 75 dB, crossing at 0.6 to 1.0 MHz, review item
+* E2): rt's 0.66 MOhm puts its pole inside the crossing. Across mr (gain gm R of about 8) Cc makes the
+* amplifier's output the dominant pole and splits rt's pole away, and the crossing falls to 0.2 to
+* 0.35 MHz. A lower gm or a larger cap to vdd would need about four times the capacitance for the
+* same crossing (a 5.4 pF xcr with a quarter of the tail current left 50 deg at ss, -40 C), and the
+* cap to vdd goes: it only loads vpr and holds rt's split pole down (56 deg kept, 64 deg without,
+* least over the corners with 100 kOhm); no current
+* 2 pF (36.5 um square): 1 pF left 53 deg at ss, -40 C, 3 pF buys 3 deg more
+xcc VPR ncz cap_cmim w=36.5u l=36.5u
+* rz above 1/gm(mr) (about 65 kOhm at ss, -40 C) turns Cc's right-half-plane zero into a left-half-plane
+* one near 0.7 MHz: 100 kOhm left 64 deg, 150 kOhm 72 deg and 220 kOhm 83 deg (least over the corners
+* and both temperature ends), the larger values with a plateau a few dB under 0 dB above the crossing
+* 180 kOhm of rppd (255 Ohm/sq, within 10 percent over corners and temperature, where rhigh spans a
+* factor of two), 708 squares folded; 73 deg or more and a gain margin of about 23 dB
+xrz ncz RT VSS rppd w=0.5u l=354u
+* bottom plate of xcc
+cbcc ncz VSS 14f
 
 * mr feeds the replica cell; its copies carry one replica current each
 xmr RT VPR VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -146,10 +175,11 @@ cw15 rb1 VSS 20f
 cw16 rb2 VSS 20f
 cw17 rb3 VSS 20f
 cw18 rb4 VSS 20f
-cw19 fx VSS 20f
+cw19 FX VSS 20f
 cw20 ad VSS 20f
 cw21 at VSS 20f
 cw22 VPR VSS 20f
 cw23 nd VSS 20f
+cw24 ncz VSS 20f
 
 .ends tune

@@ -1,7 +1,7 @@
 * model levels: tuning block and core at the held code, with the ota outputs and the driver held at vcm
 
 xbias iref pb ib1 ib2 vdd 0 bias
-xtune trim0 trim1 trim2 trim3 trim4 iref pb vgtune vcm vsref rt nsg il1 il2 vdd 0 tune
+xtune trim0 trim1 trim2 trim3 trim4 iref pb vgtune vcm vsref fx fx rt rt vpr vpr nsg il1 il2 vdd 0 tune
 xcore inp inn s1p s1n v1p v1n s2p s2n outp outn vg vcm vsref rt nsg vdd 0 rarray
 vdd vdd 0 {vdd}
 
