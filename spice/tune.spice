@@ -16,7 +16,8 @@ xmn tb t vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 xms vg tb d vdd sg13_hv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends dacswitch
 
-.subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB PBO PBU VG VCM VSREF RT NSG IL1 IL2 VDD VSS
+* loop ports in pairs (fx and fg, rt and rs, vpa and vpr), joined by the top and opened by the stability bench
+.subckt tune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 NB PB PBO PBU VG VCM VSREF FX FG RT RS VPA VPR NSG IL1 IL2 VDD VSS
 
 * dac reference lines at a quarter of the reference each, so the shaping current can lift one and lower the other
 * 10/40 feeders and diodes keep the old 10/10 line's width, so each line is the old one divided by four
@@ -109,26 +110,37 @@ xca va VSS cap_cmim w=20u l=20u
 
 * flipped voltage follower: mf holds its current, ms sinks the stack and replica currents
 * l = 10u like the cells, so vsref falls where their vt rises
-xmf fx va VSREF VSS sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmf FX va VSREF VSS sg13_hv_nmos w=4u l=10u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * half the pb line, 0.5 uA, which the shaping never reaches
-xmb fx PB VDD VDD sg13_hv_pmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmb FX PB VDD VDD sg13_hv_pmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * wide and short, it sinks the dac and replica currents, about 4 uA, at a low gate level
-xms VSREF fx VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* 2.4 pF on vsref and 0.15 pF on fx set the two poles of the follower's loop
+xms VSREF FG VSS VSS sg13_hv_nmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* 2.4 pF on vsref and 0.15 pF on fx
 xcs VSREF VSS cap_cmim w=40u l=40u
-xcf fx VSS cap_cmim w=10u l=10u
+xcf FX VSS cap_cmim w=10u l=10u
+* miller across ms makes fx the dominant pole, so the loop crosses on vsref's single pole
+* 3 pF keeps 70 deg at every corner and both temperature ends, where 2 pF left 63 deg
+xcfm FX VSREF cap_cmim w=44.7u l=44.7u
+cbfm VSREF VSS 19f
 
 * replica regulation: error amplifier holds rt at vcm through mr
 * 4/4 pair at 0.25 uA each, well above minimum area because its offset moves the replica current
-xma1 ad RT at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xma2 VPR VCM at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xma1 ad RS at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xma2 VPA VCM at VSS sg13_hv_nmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * long mirror load for output resistance
 xml1 ad ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xml2 VPR ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xml2 VPA ad VDD VDD sg13_hv_pmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * half the reference, 0.5 uA tail
 xmat at NB VSS VSS sg13_hv_nmos w=5u l=10u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* 1.35 pF on vpr is the regulation loop's dominant pole
-xcr VPR VDD cap_cmim w=30u l=30u
+* miller compensation across mr: the amplifier's output becomes the dominant pole and rt's pole
+* (0.66 MOhm) splits away; a capacitor to vdd instead would need about four times the area
+* 2 pF: 1 pF left 53 deg at ss, -40 C
+xcc VPR ncz cap_cmim w=36.5u l=36.5u
+* nulling resistor above 1/gm of mr (about 65 kOhm) puts cc's zero in the left half plane near 0.7 MHz
+* 180 kOhm of rppd, whose spread is within 10 percent; 220 kOhm left the gain flat just under 0 dB
+xrz ncz RT VSS rppd w=0.5u l=354u
+* bottom plate of xcc
+cbcc ncz VSS 14f
 
 * mr feeds the replica cell; its copies carry one replica current each
 xmr RT VPR VDD VDD sg13_hv_pmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -167,10 +179,11 @@ cw15 rb1 VSS 20f
 cw16 rb2 VSS 20f
 cw17 rb3 VSS 20f
 cw18 rb4 VSS 20f
-cw19 fx VSS 20f
+cw19 FX VSS 20f
 cw20 ad VSS 20f
 cw21 at VSS 20f
 cw22 VPR VSS 20f
 cw23 nd VSS 20f
+cw24 ncz VSS 20f
 
 .ends tune
