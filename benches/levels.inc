@@ -28,7 +28,7 @@ let offset_margin_v = dac_margin
 foreach bit 0 1 2 3 4
   let dac = dac + @n.xdut.xbody.xtune.xs{$bit}.xms.nsg13_hv_pmos[ids]
   let level = v(trim{$bit})
-  let set_bit = level > v(vdd) / 2
+  let set_bit = level gt v(vdd) / 2
   set pin{$bit} = "$&set_bit"
   if set_bit > 0
     let unit_margin = v(xdut.xbody.xtune.xu{$bit}a.n2) - v(xdut.xbody.xtune.d{$bit}) - @n.xdut.xbody.xtune.xu{$bit}a.xm3.nsg13_hv_pmos[vdss]
