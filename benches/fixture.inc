@@ -4,6 +4,9 @@
 * nodeset_trim picks the nodeset of the trim's 27 C and 3.3 V while the search runs
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=0 trim_b4=0 nodeset_trim=0
 
+* the run's temperature for the nodeset, set by the trim search before it hands over
+.param nodeset_temp=27
+
 * input common mode above vcm, zero but in benches/function_cm.sp
 .param cm_offset=0
 

@@ -2,16 +2,16 @@
 """Write benches/nodeset.inc, the seeds of the filter's operating points on every process corner.
 
 From zero, the filter's operating point needs dynamic gmin stepping, about 1700 Newton
-iterations and 7 to 15 s of one core on every analysis. Seeded with the operating point of
-its own process corner, conditions and code, Newton converges in 15 to 30 iterations
-(1.5 s). The file therefore holds, at code 16:
+iterations and 7 to 15 s of one core on every analysis, and with the shaping generator's
+self-biased core it can fail outright. Seeded with the operating point of its own process
+corner, conditions and code, Newton converges in 15 to 30 iterations (1.5 s). The file
+therefore holds, at code 16:
 
 - for each process corner, the operating point at 27 C and 3.3 V, where the trim search
   runs (benches/trim.inc sets nodeset_trim while it searches);
-- for each sign-off corner of signoff/lpf.limits.toml with other conditions, the operating
-  point at its own temperature, supply and passives, used when a run's supply is that
-  corner's and no search is on (.temp is not visible to the netlist, so a run at that
-  supply but another temperature gets it too, and steps gmin as before).
+- for each process corner, the operating points at -40 and 85 C and at 3.0 and 3.6 V, with
+  that corner's passives from signoff/lpf.limits.toml, picked by the supply and by
+  nodeset_temp, which benches/trim.inc sets to the run's temperature before it hands over.
 
 .if blocks pick the process corner by the kit's own corner parameter sg13g2_hv_nmos_dphibo,
 whose value differs from corner to corner. The nodes of the trim DAC follow the trim bits
@@ -19,13 +19,14 @@ whose value differs from corner to corner. The nodes of the trim DAC follow the 
 (on at code 16) while its bit is set, and at bit 0's (off) while it is clear; the trim
 search sets the bits with alterparam and reset, so every code starts from its own seed.
 
-Given the drawn core's extracted netlist (make nodeset passes build/extracted/rarray.spice
-from signoff extract), every point is also solved with that netlist in place of the core's
-schematic, for the extracted core's own node names; without them Newton still fails from
-the schematic's seed. Every value is a plain number, because ngspice takes a nodeset
-expression on a node that the netlist lacks for a syntax error, while it skips a plain one
-with a warning. A nodeset only seeds the solution, so a stale file slows the benches down
-and changes no result.
+The 27 C points are solved from zero, and every other point of a process corner starts
+from its 27 C solution. Given the drawn core's extracted netlist (make nodeset passes
+build/extracted/rarray.spice from signoff extract), every point is also solved with that
+netlist in place of the core's schematic, for the extracted core's own node names; without
+them Newton still fails from the schematic's seed. Every value is a plain number, because
+ngspice takes a nodeset expression on a node that the netlist lacks for a syntax error, while
+it skips a plain one with a warning. A nodeset only seeds the solution, so a stale file slows
+the benches down and changes no result.
 """
 
 import os
@@ -42,7 +43,9 @@ LIMITS = BENCHES.parent / "signoff" / "lpf.limits.toml"
 MODELS = "libs.tech/ngspice/models"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SELECTOR = "sg13g2_hv_nmos_dphibo"
-TRIM = {"temp": 27, "vdd": 3.3, "res": "typ", "cap": "typ"}
+TRIM = {"temp": 27, "vdd": 3.3, "res": "typ", "cap": "typ", "hbt": "typ"}
+TEMPS = (-40, 85)
+SUPPLIES = (3.0, 3.6)
 TOP_NETS = {"inp", "inn", "outp", "outn", "vcm", "iref"}
 # a trim bit's own nodes: the dac units' drain, the switch's inverted gate and the units' inner nodes
 DAC_NODE = re.compile(r"^xdut\.xbody\.xtune\.(?:d(?P<drain>\d)|xs(?P<switch>\d)\.tb|xu(?P<unit>\d)[a-z]\.(?P<inner>n\d))$")
@@ -75,33 +78,33 @@ def corner_selectors(kit):
     return values
 
 
-def own_conditions():
-    """Each process corner's sign-off conditions where they differ from the trim's, from the lock's corners."""
+def corner_passives():
+    """Each process corner's passives in signoff/lpf.limits.toml, typical where it names none."""
     try:
         corners = tomllib.loads(LIMITS.read_text())["corner"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"nodeset: cannot read the corners of {LIMITS}: {error}")
-    own = {}
+    passives = {}
     for corner in corners:
         process = corner.get("process")
         if process not in PROCESSES:
             sys.exit(f"nodeset: corner {corner.get('name')} has process {process!r}, not one of {PROCESSES}")
-        conditions = {"temp": corner["temp"], "vdd": corner["vdd"],
-                      "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ")}
-        if conditions["temp"] == TRIM["temp"] and conditions["vdd"] == TRIM["vdd"]:
-            continue
-        if process in own:
+        if process in passives:
             sys.exit(f"nodeset: two sign-off corners on process {process}; the seeds keep one each")
-        own[process] = conditions
-    return own
+        passives[process] = {kind: corner.get(kind, "typ") for kind in ("res", "cap", "hbt")}
+    missing = [process for process in PROCESSES if process not in passives]
+    if missing:
+        sys.exit(f"nodeset: no sign-off corner on process {', '.join(missing)}")
+    return passives
 
 
-def deck(kit, process, conditions, extracted):
+def deck(kit, process, conditions, extracted, seeds):
     libs = [
         ("cornerMOSlv.lib", f"mos_{process}"),
         ("cornerMOShv.lib", f"mos_{process}"),
         ("cornerRES.lib", f"res_{conditions['res']}"),
         ("cornerCAP.lib", f"cap_{conditions['cap']}"),
+        ("cornerHBT.lib", f"hbt_{conditions['hbt']}"),
         ("cornerDIO.lib", "dio_tt"),
     ]
     lines = [f"* operating point for the nodeset, {process}, {conditions['temp']} C, {conditions['vdd']} V"]
@@ -118,6 +121,10 @@ def deck(kit, process, conditions, extracted):
         f".include {BENCHES / 'fixture.inc'}",
         "xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0 lpf",
         "vdd vdd 0 {vdd}",
+    ]
+    # the 27 C solution of the same process corner starts every other point
+    lines += [f".nodeset v({name})={value:.6g}" for name, value in sorted(seeds.items())]
+    lines += [
         ".control",
         "alterparam trim_b4=1",
         "reset",
@@ -143,12 +150,12 @@ def node_voltages(text):
     return voltages
 
 
-def operating_point(kit, process, conditions, extracted=None):
+def operating_point(kit, process, conditions, extracted=None, seeds=None):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         init = [f"osdi {path}" for path in sorted((kit / "libs.tech/ngspice/osdi").glob("*.osdi"))]
         (folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(init) + "\n")
-        (folder / "op.sp").write_text(deck(kit, process, conditions, extracted))
+        (folder / "op.sp").write_text(deck(kit, process, conditions, extracted, seeds or {}))
         run = subprocess.run(
             ["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
             env={**os.environ, "SPICE_USERINIT_DIR": str(folder)},
@@ -214,6 +221,22 @@ def by_process(selectors, blocks):
     return lines
 
 
+def condition_test(selectors, process, conditions):
+    return (f"abs({SELECTOR}-{selectors[process]})<1e-6 && abs(vdd-{conditions['vdd']})<1e-6"
+            f" && abs(nodeset_temp-({conditions['temp']}))<0.5")
+
+
+def by_conditions(selectors, blocks):
+    """An .if chain over the (process, conditions) keys that blocks holds, with no fallback."""
+    lines = []
+    for index, ((process, conditions), block_lines) in enumerate(blocks):
+        keyword = ".if" if index == 0 else ".elseif"
+        lines.append(f"{keyword} ({condition_test(selectors, process, conditions)})")
+        lines += block_lines
+    lines.append(".endif")
+    return lines
+
+
 def main():
     if len(sys.argv) > 2:
         sys.exit("usage: nodeset.py [EXTRACTED_RARRAY_SPICE]")
@@ -222,47 +245,54 @@ def main():
         sys.exit(f"nodeset: no extracted netlist {extracted}")
     kit = kit_root()
     selectors = corner_selectors(kit)
-    own = own_conditions()
+    passives = corner_passives()
     target = BENCHES / "nodeset.inc"
     if not target.exists():
         target.write_text("")
-
-    points = [("trim", process, TRIM) for process in PROCESSES]
-    points += [("own", process, conditions) for process, conditions in own.items()]
     netlists = [None, extracted] if extracted else [None]
+
+    # the trim points from zero, then every other point from its process corner's trim point
+    trim_jobs = [(process, netlist) for netlist in netlists for process in PROCESSES]
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        trim_results = list(pool.map(lambda job: operating_point(kit, job[0], TRIM, job[1]), trim_jobs))
+    trimmed = {(process, netlist is not None): voltages
+               for (process, netlist), voltages in zip(trim_jobs, trim_results)}
+    points = [(process, {"temp": temp, "vdd": vdd, **passives[process]})
+              for process in PROCESSES for temp in TEMPS for vdd in SUPPLIES]
     jobs = [(point, netlist) for netlist in netlists for point in points]
     with ThreadPoolExecutor(max_workers=5) as pool:
-        results = list(pool.map(lambda job: operating_point(kit, job[0][1], job[0][2], job[1]), jobs))
+        results = list(pool.map(
+            lambda job: operating_point(kit, job[0][0], job[0][1], job[1],
+                                        trimmed[(job[0][0], job[1] is not None)]), jobs))
     solved = {}
-    for (point, netlist), voltages in zip(jobs, results):
-        solved[(point[0], point[1], netlist is not None)] = voltages
+    for ((process, conditions), netlist), voltages in zip(jobs, results):
+        solved[(process, conditions["temp"], conditions["vdd"], netlist is not None)] = voltages
 
-    def blocks(kind, processes):
-        return {process: block(solved[(kind, process, False)], solved.get((kind, process, True), {}))
-                for process in processes}
-
-    own_test = " || ".join(
-        f"(abs({SELECTOR}-{selectors[process]})<1e-6 && abs(vdd-{conditions['vdd']})<1e-6)"
-        for process, conditions in own.items())
+    trim_blocks = {process: block(trimmed[(process, False)], trimmed.get((process, True), {}))
+                   for process in PROCESSES}
+    point_blocks = [((process, conditions),
+                     block(solved[(process, conditions["temp"], conditions["vdd"], False)],
+                           solved.get((process, conditions["temp"], conditions["vdd"], True), {})))
+                    for process, conditions in points]
+    any_point = " || ".join(f"({condition_test(selectors, process, conditions)})" for process, conditions in points)
     lines = [
         "* generated by benches/nodeset.py: operating points at code 16 on each process corner, at 27 C and",
-        "* 3.3 V for the trim search and at each sign-off corner's own conditions for the rest, picked by the",
-        f"* kit's {SELECTOR} and the supply; the trim DAC's nodes follow trim_b0 to trim_b4. "
+        "* 3.3 V for the trim search and at -40 and 85 C and 3.0 and 3.6 V for the rest, picked by the kit's",
+        f"* {SELECTOR}, the supply and nodeset_temp; the trim DAC's nodes follow trim_b0 to trim_b4. "
         + (f"The extracted core's nodes come from {extracted.name}." if extracted else "No extracted core was given."),
         "* It only seeds Newton, so regenerate it (make nodeset) after a netlist or layout change",
+        f".param nodeset_point={{!nodeset_trim && ({any_point})}}",
+        ".if (nodeset_point)",
     ]
-    if own:
-        lines += [f".param nodeset_own={{!nodeset_trim && ({own_test})}}", ".if (nodeset_own)"]
-        lines += by_process(selectors, blocks("own", own))
-        lines.append(".else")
-    lines += by_process(selectors, blocks("trim", PROCESSES))
-    if own:
-        lines.append(".endif")
+    lines += by_conditions(selectors, point_blocks)
+    lines.append(".else")
+    lines += by_process(selectors, trim_blocks)
+    lines.append(".endif")
     target.write_text("\n".join(lines) + "\n")
-    schematic = solved[("trim", "tt", False)]
-    extra = len(set(solved.get(("trim", "tt", True), {})) - set(schematic))
-    print(f"nodeset: {len(schematic)} schematic and {extra} extracted-core nodes at {len(points)} points"
-          f" written to {target}")
+    schematic = trimmed[("tt", False)]
+    extra = len(set(trimmed.get(("tt", True), {})) - set(schematic))
+    print(f"nodeset: {len(schematic)} schematic and {extra} extracted-core nodes at {len(PROCESSES) + len(points)}"
+          f" points written to {target}")
 
 
 if __name__ == "__main__":

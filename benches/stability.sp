@@ -126,6 +126,11 @@ foreach loop_temp $temps
   end
   set first = 0
   if run_it > 0
+    * a reset brings in the seeds of the other temperature, and the ota probes go back to zero with it
+    if abs($loop_temp - $own_text) > 0.5
+      alterparam nodeset_temp = $loop_temp
+      reset
+    end
     option temp=$loop_temp
     echo "tuning loops at $loop_temp C"
     alter @vprobep[acmag] = 1

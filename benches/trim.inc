@@ -9,6 +9,7 @@
 * it needs a gain that rises with code, which the trim bench checks over all 32 codes
 * every analysis makes a new current plot, so the search keeps its vectors in const
 setplot const
+set run_temp = $temp
 alterparam nodeset_trim = 1
 let target = -3.01
 let gains = vector(32) * 0
@@ -176,5 +177,6 @@ alterparam trim_b2 = $&b2
 alterparam trim_b3 = $&b3
 alterparam trim_b4 = $&b4
 alterparam nodeset_trim = 0
+alterparam nodeset_temp = $run_temp
 reset
 .endc

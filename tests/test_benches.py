@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from command import BenchError, figure, with_cap  # noqa: E402
-from nodeset import dac_template, by_process  # noqa: E402
+from nodeset import by_conditions, by_process, dac_template  # noqa: E402
 from noise_bench import worse_end  # noqa: E402
 from trim_bench import furthest_corner  # noqa: E402
 
@@ -88,6 +88,15 @@ class NodesetTemplates(unittest.TestCase):
         selectors = {"tt": 1.4, "ss": 1.0, "ff": 1.9, "sf": 1.2, "fs": 1.6}
         lines = by_process(selectors, {"sf": ["M"]})
         self.assertEqual(lines, [".if (abs(sg13g2_hv_nmos_dphibo-1.2)<1e-6)", "M", ".endif"])
+
+    def test_conditions_chain_keys_process_supply_and_temperature(self):
+        selectors = {"tt": 1.4, "ss": 1.0}
+        blocks = [(("ss", {"temp": -40, "vdd": 3.0}), ["A"]), (("tt", {"temp": 85, "vdd": 3.6}), ["B"])]
+        self.assertEqual(by_conditions(selectors, blocks), [
+            ".if (abs(sg13g2_hv_nmos_dphibo-1.0)<1e-6 && abs(vdd-3.0)<1e-6 && abs(nodeset_temp-(-40))<0.5)", "A",
+            ".elseif (abs(sg13g2_hv_nmos_dphibo-1.4)<1e-6 && abs(vdd-3.6)<1e-6 && abs(nodeset_temp-(85))<0.5)", "B",
+            ".endif",
+        ])
 
 
 if __name__ == "__main__":
