@@ -90,7 +90,19 @@ The input file is plain CSV with the header ``code,gain_db`` and one row for eac
     ...
     31,-1.23
 
-A missing, repeated or out-of-range code, a gain that is not a finite number, a blank line inside the table and an empty file are refused with a message and a non-zero exit, and then no code is printed. The procedure prints ``trim_code`` and the gain that it picked.
+A missing, repeated or out-of-range code, a gain that is not a finite number, a blank line inside the table and an empty file are refused with a message and exit status 1, and then no code is printed. Otherwise the procedure prints ``trim_code`` and the gain that it picked, and then judges the die. The picked gain must lie between -3.283 and -2.761 dB, the 2 kHz gains of a second-order Butterworth response with its corner at 1.94 and at 2.06 kHz, and the gain must rise strictly from each code to the next. Equal neighbours are refused, because one DAC step moves the 2 kHz gain by about 0.1 dB and a stuck DAC bit gives pairs of equal gains. Distances to -3.01 dB are compared after rounding to 1e-6 dB, so two codes that are equally near in the table's decimal figures tie, and the lower code is taken.
+
+======  ===============================================================  ==================================================
+status  meaning                                                          tester action
+======  ===============================================================  ==================================================
+0       code picked, its gain inside the window, gain rising with code   program the printed code
+1       table unreadable, no code printed                                correct the gain file or the data path
+2       command line not understood                                      correct the test program
+3       picked gain outside -3.283 to -2.761 dB, code printed            reject the die, no code holds its corner
+4       gain does not rise with code, code printed                       reject the die, its DAC or the measurement is faulty
+======  ===============================================================  ==================================================
+
+Every status other than 0 comes with a one-line message on standard error. A die that misses the window gets status 3 even when its gain also does not rise, so a die with no output (every code near -80 dB) ends with status 3.
 
 Picking by the 2 kHz gain sets the -3 dB corner, because the DC gain stays within 0.05 dB of 0 dB. Trim corrects only the corner: the output offset, the THD and the noise are not trimmed, and the code is not re-chosen over temperature or supply.
 
