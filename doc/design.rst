@@ -122,6 +122,23 @@ VG against VDD - 0.1 V
 
 VG stays below VDD - 0.1 V in every run so far. The least room is 0.026 V at ss, 85 C, 3.0 V with code 30 (drift bench at ss). The room at the design point itself is 0.047 V. Both ends of the temperature range at ss and 3.0 V are now within 50 mV of the limit, because the cells were lengthened until the room was spent on linearity.
 
+The vg_room row bounds the VG budget of the replica stack and the cells, not the DAC's accuracy. The DAC's output devices need about 0.19 V under VDD to stay in saturation, so at ss, -40 C, 3.0 V, code 29, the offset device is 31 mV and a unit's drain-end finger 61 mV short of its saturation voltage, and the DAC gives 2.337 uA against 2.415 uA at 27 C and 3.3 V. The same corner at 3.3 V keeps both in saturation (154 and 121 mV of room) and gives 2.465 uA:
+
+=============================  ============  ============
+ss, -40 C, passives wcs        3.0 V         3.3 V
+=============================  ============  ============
+VG room                        0.051 V       0.236 V
+offset device, Vsd - Vdsat     -31 mV        154 mV
+unit's drain-end finger        -61 mV        121 mV
+DAC current                    2.337 uA      2.465 uA
+VSREF                          0.191 V       0.274 V
+-3 dB corner                   1.974 kHz     2.142 kHz
+=============================  ============  ============
+
+Runs: ``drift --corner ss --at temp=-40 --at vdd=3.0`` and ``--at vdd=3.3``, code 29 (the trim's pick at 27 C and 3.3 V).
+
+The corner falls by 7.8 percent from 3.3 to 3.0 V. The DAC's loss of 5.2 percent, at the corner's sensitivity to the DAC current of 0.61 (the IREF sensitivity of ``integration`` at tt), accounts for about 3.2 percent of it, and the rest is the supply's own effect through VSREF and the summing levels. The loss lowers VG, the safe direction for the VG budget, and the drift row, which carries it, is met (1.974 kHz against 1.40 kHz).
+
 Linearity revision
 ------------------
 
