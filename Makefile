@@ -72,11 +72,16 @@ ota: setup
 
 # each block's shortest bench once at the crossings of the specification's ranges, and the stability bench
 # for the tuning block's loops (about 5 minutes a crossing), outside ci
+# the cold crossings with the resistors opposite to the capacitors hold the smallest DAC shaping at the
+# lowest codes, so they also run thd; the ota loop bench does not see the dac and skips them
 CROSSINGS = ss_bcs ff_wcs ff_low ff_cold tt_bcs tt_wcs
+CROSSINGS_SHAPING = ff_cold_rwcs sf_cold_rwcs
 crossings: setup layout
 	@mkdir -p build/crossings
-	@status=0; for corner in $(CROSSINGS); do \
-		for bench in cells drift stability; do \
+	@status=0; for corner in $(CROSSINGS) $(CROSSINGS_SHAPING); do \
+		benches="cells drift stability"; \
+		case " $(CROSSINGS_SHAPING) " in *" $$corner "*) benches="drift thd stability";; esac; \
+		for bench in $$benches; do \
 			log=build/crossings/$$bench.$$corner.log; \
 			signoff sim benches/crossings/crossings.toml $$bench --corner $$corner > $$log 2>&1; \
 			grep '^row' $$log || { echo "$$bench $$corner: no row printed, see $$log"; status=1; }; \

@@ -308,6 +308,25 @@ Verification
 
 The drift bench prints the DAC current and the offset device's current at the held code at the corner's own temperature and at 27 C, with the generator's Ip, Iso and Isu, so the alpha that each corner gets is on record (at the ss code the DAC current alone hardly moves, by design). The start-up bench ramps VDD with IREF present and with IREF arriving late, and checks VG, VSREF and NSG against the operating point, the generator's Ip at both temperature ends (at least 38 nA, since a clipped Ish cannot tell a dead core at 85 C), the code span and Ish at -40 C (40 to 51 nA over the res corners at the nominal ratio). The crossings add ff and sf at -40 C with the res end opposite to the cap end, where alpha is smallest. thd, drift, vg_room, noise, offset, idd and every phase margin are rerun at every corner, and noise at ss, 85 C, cap bcs with T0 moved to its worst.
 
+Stretch limit at the fast, cold corner
+--------------------------------------
+
+THD falls as the stack current raises Ub, because the cells' window widens, but the corner rises with it. Holding higher codes at ff, -40 C, 3.6 V, passives bcs (the trim picks code 2) gives the trade directly:
+
+=====  ===========  ===========================  ==========
+code   corner       corner against code 2        THD
+=====  ===========  ===========================  ==========
+2      2.122 kHz    1.000                        -44.18 dB
+10     2.433 kHz    1.147                        -46.87 dB
+16     2.655 kHz    1.251                        -48.75 dB
+22     2.866 kHz    1.350                        -50.54 dB
+31     3.168 kHz    1.493                        -53.11 dB
+=====  ===========  ===========================  ==========
+
+Runs: the thd deck of ``thd --corner ff --at temp=-40`` with the trim search replaced by a held code and an AC sweep added, on the netlist without shaping, with the core extracted and the other blocks as schematics.
+
+THD falls by about 18 dB for each doubling of the corner. Extrapolated from codes 22 and 31, -55 dB needs about 1.60 times the trimmed corner, about 3.4 kHz, while the drift row allows 2.60 kHz, 1.225 times. At that bound THD is about -48.3 dB (interpolated between codes 10 and 16), so the drift row caps any lever that widens the window by raising the stack current at the cold end, and the stretch row at ff, -40 C is out of reach of the DAC slope. Reaching -55 dB there would need a wider window at the same corner, which is the cells' own linearity (their length and the stack's tap, section Linearity revision), not the tuning.
+
 Summing level against VSREF
 ---------------------------
 
