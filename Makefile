@@ -2,7 +2,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BENCHES = function trim drift thd noise offset stability supply startup inputs
 
-.PHONY: setup results test unit signoff area records nodeset pwell layout layout-check layout-picture ota crossings shape plots headroom psrr integration
+.PHONY: setup results test unit signoff area records nodeset pwell layout layout-check layout-picture ota crossings shape plots headroom psrr integration shaper
 
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
@@ -73,14 +73,16 @@ ota: setup
 # each block's shortest bench once at the crossings of the specification's ranges, and the stability bench
 # for the tuning block's loops (about 5 minutes a crossing), outside ci
 # the cold crossings with the resistors opposite to the capacitors hold the smallest DAC shaping at the
-# lowest codes, so they also run thd; the ota loop bench does not see the dac and skips them
+# lowest codes; the ota loop bench does not see the dac and skips them, and the fast cold ones run thd
 CROSSINGS = ss_bcs ff_wcs ff_low ff_cold tt_bcs tt_wcs
 CROSSINGS_SHAPING = ff_cold_rwcs sf_cold_rwcs
+CROSSINGS_THD = ff_cold ff_cold_rwcs sf_cold_rwcs
 crossings: setup layout
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS) $(CROSSINGS_SHAPING); do \
 		benches="cells drift stability"; \
-		case " $(CROSSINGS_SHAPING) " in *" $$corner "*) benches="drift thd stability";; esac; \
+		case " $(CROSSINGS_SHAPING) " in *" $$corner "*) benches="drift stability";; esac; \
+		case " $(CROSSINGS_THD) " in *" $$corner "*) benches="$$benches thd";; esac; \
 		for bench in $$benches; do \
 			log=build/crossings/$$bench.$$corner.log; \
 			signoff sim benches/crossings/crossings.toml $$bench --corner $$corner > $$log 2>&1; \
@@ -106,6 +108,11 @@ psrr: setup layout
 # the integrator's figures: input impedance, alias rejection, sensitivity to iref and settling after a code step
 integration: setup layout
 	signoff sim signoff/lpf.toml integration --corner tt,ss,ff,sf,fs -j 2 --out build/integration
+
+# the shaping generator alone at the five corners: levels, t0, alpha, its core loop and its start-up
+shaper: setup
+	signoff sim signoff/lpf.toml shaper --corner tt,ss,ff,sf,fs -j 2 --out build/shaper
+	signoff sim signoff/lpf.toml shaper_startup --corner tt,ss,ff,sf,fs -j 2 --out build/shaper_startup
 
 # datasheet plots
 # signoff sim exits 1 when a row misses its limit, as thd does at ff, -40 C, so make goes on past the thd and

@@ -34,6 +34,7 @@ LEVELS_FIGURES = ["level_inp", "level_vg", "level_vcm", "level_vsref", "level_s1
 
 # filter nets and their names in the block decks
 LEVELS_NETS = {"xdut.xbody.xtune.": "xtune.", "xdut.xbody.xcore.": "xcore.", "xdut.xbody.xbias.": "xbias.",
+               "xdut.xbody.xshape.": "xshape.", "xdut.xbody.pbo": "pbo", "xdut.xbody.pbu": "pbu",
                "xdut.vg": "vg", "xdut.s1p": "s1p", "xdut.s1n": "s1n", "xdut.s2p": "s2p", "xdut.s2n": "s2n",
                "xdut.v1p": "v1p", "xdut.v1n": "v1n", "xdut.vsref": "vsref", "xdut.rt": "rt", "xdut.vpr": "vpr",
                "xdut.fx": "fx", "xdut.xbody.nsg": "nsg", "xdut.xbody.pb": "pb", "vcm": "vcm", "inp": "inp",

@@ -34,6 +34,7 @@ GROUPS = [
     ("ota2_pair", re.compile(r"\.xota2\.xmp[12]\.")),
     ("ota2_rest", re.compile(r"\.xota2\.")),
     ("tuning", re.compile(r"\.xtune\.")),
+    ("shaping", re.compile(r"\.xshape\.")),
     ("bias", re.compile(r"\.xbias\.")),
 ]
 

@@ -5,6 +5,7 @@
 .include rarray.spice
 .include ota.spice
 .include ota1.spice
+.include shaper.spice
 
 * the filter's body, with each ota's inputs (x), outputs (y) and cmfb input (cmi) on ports of their own
 * lpf joins them to the network; the stability and sensitivity benches put probes between them
@@ -17,6 +18,7 @@
 
 xbias IREF PB IB1 IB2 VDD VSS bias
 xtune TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF PB PBO PBU VG VCM VSREF FX FG RT RS VPA VPR NSG IL1 IL2 VDD VSS tune
+xshape PBO PBU PB VDD VSS shaper
 xcore INP INN S1P S1N V1P V1N S2P S2N OUTP OUTN VG VCM VSREF RT NSG VDD VSS rarray
 
 * first integrator, lossy through rq

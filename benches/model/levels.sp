@@ -2,6 +2,7 @@
 
 xbias iref pb ib1 ib2 vdd 0 bias
 xtune trim0 trim1 trim2 trim3 trim4 iref pb pbo pbu vgtune vcm vsref fx fx rt rt vpr vpr nsg il1 il2 vdd 0 tune
+xshape pbo pbu pb vdd 0 shaper
 xcore inp inn s1p s1n v1p v1n s2p s2n outp outn vg vcm vsref rt nsg vdd 0 rarray
 vdd vdd 0 {vdd}
 
