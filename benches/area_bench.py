@@ -14,7 +14,7 @@ from command import ROOT, BenchError, run  # noqa: E402
 LAYOUT = ROOT / "build" / "layout" / "rarray.gds"
 DRAWN = "rarray"
 TOP = "lpf"
-NETLISTS = [ROOT / "spice" / f"{name}.spice" for name in ("lpf", "ota1", "ota", "tune", "bias")]
+NETLISTS = [ROOT / "spice" / f"{name}.spice" for name in ("lpf", "ota1", "ota", "tune", "bias", "shaper")]
 
 # the drawn core spends 2.7 um2 per um2 of gate, and the blocks' many small devices pay more for their guard rings
 DRAWN_PER_DEVICE = 3.0
@@ -25,6 +25,8 @@ MIM_EDGE_UM = 1.5
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTORS = {"rhigh", "rppd", "rsil"}
 MIM = {"cap_cmim"}
+# the kit's pnp at its default size, counted by its collector area (the model's ac of 13.33 um2)
+BIPOLAR_UM2 = {"pnpmpa": 13.33}
 # the well diodes stand for the drawn core's own wells
 WELLS = {"dpwdnw"}
 
@@ -81,9 +83,17 @@ def cards(path):
     return result
 
 
+class Subcircuits(dict):
+    """Element cards by lower-case subcircuit name, and each subcircuit's default parameters in defaults."""
+
+    def __init__(self):
+        super().__init__()
+        self.defaults = {}
+
+
 def read_subcircuits(paths):
     """Every subcircuit's element cards, by lower-case name, from the netlists given."""
-    subcircuits = {}
+    subcircuits = Subcircuits()
     for path in paths:
         inside = None
         for card, where in cards(Path(path)):
@@ -96,6 +106,13 @@ def read_subcircuits(paths):
                 if inside in subcircuits:
                     raise BenchError(f"{where}: subcircuit {inside} defined twice")
                 subcircuits[inside] = []
+                subcircuits.defaults[inside] = {}
+                for word in words[2:]:
+                    name, equals, text = word.partition("=")
+                    if equals:
+                        if not name or not text:
+                            raise BenchError(f"{where}: garbled parameter {word!r}")
+                        subcircuits.defaults[inside][name.lower()] = text
             elif keyword == ".ends":
                 if inside is None:
                     raise BenchError(f"{where}: .ends outside a subcircuit")
@@ -159,6 +176,27 @@ def device(model, parameters, where, count):
     return Device("mim", width, length, width * length, count)
 
 
+# the sizes that the bench reads; a value {name} takes the enclosing subcircuit's parameter
+SIZES = ("w", "l", "m", "ng", "b")
+REFERENCE = re.compile(r"^\{\s*([A-Za-z_]\w*)\s*\}$")
+
+
+def resolve(parameters, context, where):
+    resolved = dict(parameters)
+    for name in SIZES:
+        text = parameters.get(name)
+        if text is None or not text.startswith("{"):
+            continue
+        match = REFERENCE.match(text)
+        if not match:
+            raise BenchError(f"{where}: {name} = {text} is an expression that the area bench does not evaluate")
+        reference = match.group(1).lower()
+        if reference not in context:
+            raise BenchError(f"{where}: {name} = {text} names no parameter of its subcircuit")
+        resolved[name] = context[reference]
+    return resolved
+
+
 def devices(subcircuits, top, drawn=(DRAWN,)):
     """Every device under top, each with the number of times it is placed; drawn subcircuits are left out."""
     drawn = {name.lower() for name in drawn}
@@ -166,7 +204,9 @@ def devices(subcircuits, top, drawn=(DRAWN,)):
         raise BenchError(f"no subcircuit {top} in the netlists")
     found = []
 
-    def walk(name, count, path):
+    defaults = getattr(subcircuits, "defaults", {})
+
+    def walk(name, count, path, context):
         for words, where in subcircuits[name]:
             letter = words[0][0].lower()
             # plain capacitors are estimated wire loads
@@ -175,18 +215,25 @@ def devices(subcircuits, top, drawn=(DRAWN,)):
             if letter != "x":
                 raise BenchError(f"{where}: element {words[0]} is not a kit device or subcircuit")
             model, parameters = instance(words, where)
+            parameters = resolve(parameters, context, where)
             if model in WELLS or model in drawn:
                 continue
             if model in MOS | RESISTORS | MIM:
                 found.append(device(model, parameters, where, count))
+            elif model in BIPOLAR_UM2:
+                if set(parameters) - {"m"}:
+                    raise BenchError(f"{where}: {model} is counted only at the kit's default size")
+                area = BIPOLAR_UM2[model]
+                found.append(Device("bipolar", 0.0, 0.0, area, count * whole(parameters, "m", where)))
             elif model in subcircuits:
                 if model in path:
                     raise BenchError(f"{where}: subcircuit {model} holds itself")
-                walk(model, count * whole(parameters, "m", where), path | {model})
+                inner = {**defaults.get(model, {}), **{key: text for key, text in parameters.items() if key != "m"}}
+                walk(model, count * whole(parameters, "m", where), path | {model}, inner)
             else:
                 raise BenchError(f"{where}: unknown device or subcircuit {model}")
 
-    walk(top.lower(), 1, {top.lower()})
+    walk(top.lower(), 1, {top.lower()}, defaults.get(top.lower(), {}))
     return found
 
 
@@ -227,10 +274,10 @@ def main():
         raise BenchError(f"no device found under {TOP}")
 
     drawn = width * height
-    gates = total(found, {"mos", "resistor"})
+    gates = total(found, {"mos", "resistor", "bipolar"})
     estimated = DRAWN_PER_DEVICE * gates + mim_drawn(found)
-    print(f"the core {DRAWN} ({width:.2f} um by {height:.2f} um) is drawn, and the OTAs, tuning block, bias "
-          f"and capacitors are estimated from their schematics")
+    print(f"the core {DRAWN} ({width:.2f} um by {height:.2f} um) is drawn, and the OTAs, tuning block, shaping "
+          f"generator, bias and capacitors are estimated from their schematics")
     print(f"drawn_mm2 = {drawn * 1e-6:.6f}")
     print(f"devices_mm2 = {gates * 1e-6:.6f}")
     print(f"mim_mm2 = {total(found, {'mim'}) * 1e-6:.6f}")

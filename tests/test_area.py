@@ -54,6 +54,23 @@ class KnownAnswer(unittest.TestCase):
             placed[part.kind] = placed.get(part.kind, 0) + part.count
         self.assertEqual(placed, {"mos": 7, "resistor": 1, "mim": 1})
 
+    # five pnps at the kit's default collector area
+    def test_bipolar_counts_every_placement(self):
+        found = devices(read_subcircuits([CASES / "area_bipolar.spice"]), "top")
+        self.assertAlmostEqual(total(found, {"bipolar"}), 5 * 13.33, places=9)
+
+    def test_width_from_the_subcircuit_parameter(self):
+        found = devices(read_subcircuits([CASES / "area_parameters.spice"]), "top")
+        self.assertAlmostEqual(total(found, {"mos"}), 30.0, places=9)
+
+    def test_expression_fails(self):
+        with self.assertRaisesRegex(BenchError, "does not evaluate"):
+            devices(read_subcircuits([CASES / "area_parameters.spice"]), "expression")
+
+    def test_sized_bipolar_fails(self):
+        with self.assertRaisesRegex(BenchError, "only at the kit's default size"):
+            devices(read_subcircuits([CASES / "area_bipolar.spice"]), "sized")
+
     def test_undeclared_drawn_cell_fails(self):
         with self.assertRaisesRegex(BenchError, "unknown device or subcircuit core"):
             devices(read_subcircuits([CASES / "area_known.spice"]), "top", drawn=())
