@@ -10,6 +10,12 @@
 * input common mode above vcm, zero but in benches/function_cm.sp
 .param cm_offset=0
 
+* where the trim search starts: the code that each process corner's nominal die picks with its own
+* passives, told apart by the kit's sg13g2_hv_nmos_dphibo, so a search takes two or three steps instead of
+* four; any start ends at the same code, and an unknown corner starts at 16
+.param trim_start={abs(sg13g2_hv_nmos_dphibo-1.4388)<1e-6 ? 13 : abs(sg13g2_hv_nmos_dphibo-1.0117)<1e-6 ? 29 : abs(sg13g2_hv_nmos_dphibo-1.9136)<1e-6 ? 2 : abs(sg13g2_hv_nmos_dphibo-1.2252)<1e-6 ? 7 : abs(sg13g2_hv_nmos_dphibo-1.6762)<1e-6 ? 18 : 16}
+.csparam trim_first={trim_start}
+
 .include ../spice/lpf.spice
 .include nodeset.inc
 

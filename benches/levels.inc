@@ -39,6 +39,17 @@ foreach bit 0 1 2 3 4
 end
 let dac_ua = dac * 1e6
 echo "dac_ua = $&dac_ua"
+
+* shaping generator: its core current, the sink on the offset line and the source into the units' line
+* (ten equal devices), and the offset device's own current, which shows alpha where the total does not
+let ip_na = @n.xdut.xbody.xshape.xbody.xm2.xm1.nsg13_hv_nmos[ids] * 1e9
+let iso_na = @n.xdut.xbody.xshape.xbody.xmko.nsg13_hv_nmos[ids] * 1e9
+let isu_na = 10 * @n.xdut.xbody.xshape.xbody.xmua.nsg13_hv_pmos[ids] * 1e9
+let offset_ua = @n.xdut.xbody.xtune.xmi0.nsg13_hv_pmos[ids] * 1e6
+echo "ip_na = $&ip_na"
+echo "iso_na = $&iso_na"
+echo "isu_na = $&isu_na"
+echo "offset_ua = $&offset_ua"
 echo "offset_margin_v = $&offset_margin_v"
 echo "dac_margin_v = $&dac_margin"
 .endc

@@ -14,9 +14,9 @@ alterparam nodeset_trim = 1
 let target = -3.01
 let gains = vector(32) * 0
 let known = vector(32) * 0
-let code = 16
+let code = trim_first
 let previous = -1
-let slope = 0.2
+let slope = 0.11
 let rounds = 0
 let searching = 1
 while searching > 0
