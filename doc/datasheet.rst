@@ -46,24 +46,26 @@ The table gives each row of the specification at its worst corner in the sign-of
 ===================================================  ====================  ===================  =================================  ===========  ==============
 characteristic                                       limit                 worst                where                              room         source
 ===================================================  ====================  ===================  =================================  ===========  ==============
-corner after trim, 27 C, 3.3 V, either cap end       1.94 to 2.06 kHz      2.015 kHz            ff                                 0.045 kHz    extracted
-corner with the code held, -40 to 85 C, 3.0/3.6 V    1.40 to 2.60 kHz      1.566 kHz            ss, 85 C, 3.0 V                    0.166 kHz    extracted
-gain at 2 kHz, tt                                    -3.28 to -2.76 dB     -2.980 dB            tt                                 0.22 dB      extracted
-gain at 2 kHz, every corner                          -7.2 to -1.2 dB       -4.23 dB             fs                                 2.97 dB      extracted
-THD, 0.8 Vpp, 500 Hz, -40 and 85 C                   at most -46 dB        -44.20 dB            ff, -40 C                          not met      extracted
-input noise, 10 Hz to 2 kHz                          at most 40 uVrms      39.60 uVrms          ss, 85 C, cap bcs                  0.40 uVrms   extracted
-output offset, sigma of 30 samples                   at most 8 mV          3.37 mV              sf                                 4.63 mV      extracted
-phase margin, OTA1 differential loop                 at least 55 deg       67.6 deg             ff                                 12.6 deg     extracted
-phase margin, OTA1 common-mode loop                  at least 55 deg       67.8 deg             sf                                 12.8 deg     extracted
-phase margin, OTA2 differential loop                 at least 55 deg       58.0 deg             ff                                 3.0 deg      extracted
-phase margin, OTA2 common-mode loop                  at least 55 deg       64.0 deg             sf                                 9.0 deg      extracted
-supply current, tt                                   at most 60 uA         57.89 uA             tt                                 2.11 uA      extracted
-start-up after a 10 us supply ramp                   at most 2 ms          0.264 ms             fs                                 1.74 ms      extracted
-input pin current at code 31                         at most 8.5 uA        7.76 uA              ff                                 0.74 uA      extracted
-model corner against the transistors                 -3 to 3 %             +0.94 %              sf                                 2.06 %       model
+corner after trim, 27 C, 3.3 V, either cap end       1.94 to 2.06 kHz      1.984 kHz            sf                                 0.044 kHz    extracted
+corner with the code held, -40 to 85 C, 3.0/3.6 V    1.40 to 2.60 kHz      2.505 kHz            ff, -40 C, 3.6 V                   0.095 kHz    extracted
+gain at 2 kHz, tt                                    -3.28 to -2.76 dB     -2.867 dB            tt                                 0.107 dB     extracted
+gain at 2 kHz, every corner                          -7.2 to -1.2 dB       -1.839 dB            sf                                 0.64 dB      extracted
+THD, 0.8 Vpp, 500 Hz, -40 and 85 C                   at most -46 dB        -46.68 dB            sf, -40 C                          0.68 dB      extracted
+input noise, 10 Hz to 2 kHz                          at most 40 uVrms      39.66 uVrms          ss, 85 C, cap bcs                  0.34 uVrms   extracted
+output offset, sigma of 30 samples                   at most 8 mV          3.54 mV              sf                                 4.46 mV      extracted
+phase margin, OTA1 differential loop                 at least 55 deg       68.0 deg             ff                                 13.0 deg     extracted
+phase margin, OTA1 common-mode loop                  at least 55 deg       68.4 deg             sf                                 13.4 deg     extracted
+phase margin, OTA2 differential loop                 at least 55 deg       58.3 deg             ff                                 3.3 deg      extracted
+phase margin, OTA2 common-mode loop                  at least 55 deg       63.8 deg             sf                                 8.8 deg      extracted
+phase margin, replica regulation loop, -40/85 C      at least 55 deg       72.9 deg             ff, 85 C                           17.9 deg     extracted
+phase margin, summing-level follower, -40/85 C       at least 55 deg       70.2 deg             sf, 85 C                           15.2 deg     extracted
+supply current, tt                                   at most 60 uA         59.16 uA             tt                                 0.84 uA      extracted
+start-up after a 10 us supply ramp                   at most 2 ms          0.606 ms             sf, -40 C, IREF 0.3 ms late        1.394 ms     extracted
+input pin current at code 31                         at most 8.5 uA        7.68 uA              fs                                 0.82 uA      extracted
+model corner against the transistors                 -3 to 3 %             +0.75 %              sf                                 2.25 %       model
 ===================================================  ====================  ===================  =================================  ===========  ==============
 
-THD misses its limit at ff and sf at -40 C (-44.20 and -44.60 dB) and meets it at tt, ss and fs, with 0.85 and 0.88 dB of room at tt and fs. The misses are the cells' distortion at the edges of their linear window, and the supply leaves no room to widen the window at the slow, cold corner. The design notes give the budget (section Linearity revision). The stretch limit of -55 dB is met only at 85 C. ``doc/thd_temperature.png`` shows THD against temperature at each corner (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85``, extracted). At ff and sf the limit is met from about -20 C upwards.
+THD meets its limit at every corner at both ends of the temperature range. The worst points are the fast, cold corners, where the cells' window is narrowest: -46.68 dB at sf and -47.42 dB at ff, both at -40 C. The DAC's shaping current raises the stack current there by about 29 percent at the low codes that those corners trim to (design notes, section DAC slope against code). The stretch limit of -55 dB is met only at 85 C (-55.38 dB at ff and better elsewhere). ``doc/thd_temperature.png`` shows THD against temperature at each corner on the netlist before the shaping (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85``, extracted), where ff and sf met the limit from about -20 C upwards; it was not run again with the shaping.
 
 .. image:: thd_temperature.png
 
@@ -118,25 +120,70 @@ sf      1.784 kHz   2.610 kHz   7              1.82 %
 fs      1.540 kHz   2.290 kHz   18             1.89 %
 ======  ==========  ==========  =============  ============
 
-The trim bench (transistors, extracted) picks codes 2 to 29 over the five corners and both capacitor ends, and its trimmed corners lie between 1.9905 and 2.015 kHz in the sign-off run. With the code held, the corner moves with temperature and supply to between 1.566 kHz (ss, 85 C, 3.0 V) and 2.240 kHz (ss, -40 C, 3.6 V) in the sign-off run's drift bench.
+The trim bench (transistors, extracted) picks codes 2 to 29 over the five corners and both capacitor ends, and its trimmed corners lie between 1.984 and 1.994 kHz in the sign-off run. With the code held, the corner moves with temperature and supply to between 1.565 kHz (ss, 85 C, 3.0 V) and 2.505 kHz (ff, -40 C, 3.6 V) in the sign-off run's drift bench. The top end is the DAC's shaping at the fast, cold corners.
 
 .. image:: corner_code.png
 
 Input pin current
 -----------------
 
-Each input pin conducts its input cells' DC current into the macro, so the driver must source it, and a driver that can only sink current cannot hold the input common mode at VCM. The current is largest at code 31, at the cold corners and at the high supply. The row input_current holds it at every corner at -40 and 85 C and at 3.0 and 3.6 V: the largest is 7.76 uA (ff, sign-off run, extracted), against a limit of 8.5 uA. At tt with the trimmed code each pin takes about 4.9 uA, and the peak of a full-scale tone adds about 12 percent. Size the driver to source 9.5 uA per pin. The driver's source resistance carries this current, so at most 2 kOhm per side is allowed: that moves the input common mode by less than 20 mV and the DC gain by less than 0.06 dB.
+Each input pin conducts its input cells' DC current into the macro, so the driver must source it, and a driver that can only sink current cannot hold the input common mode at VCM. The current is largest at code 31, at the cold corners and at the high supply. The row input_current holds it at every corner at -40 and 85 C and at 3.0 and 3.6 V: the largest is 7.68 uA (fs, sign-off run, extracted), against a limit of 8.5 uA. At tt with the trimmed code each pin takes about 4.9 uA, and the peak of a full-scale tone adds about 12 percent. Size the driver to source 9.5 uA per pin. The driver's source resistance carries this current, so at most 2 kOhm per side is allowed: that moves the input common mode by less than 20 mV and the DC gain by less than 0.06 dB.
+
+Integration
+-----------
+
+The figures that the chip's integrator needs, at the trimmed code, with the drawn core extracted and the other blocks as schematics. Each is the worst of the five corners at the corner's own conditions unless the table says otherwise.
+
+========================================  ====================================================  ===========================
+quantity                                  value                                                 run
+========================================  ====================================================  ===========================
+input impedance, differential, 100 Hz     586 kOhm (ss) to 778 kOhm (ff), 652 kOhm at tt        ``make integration``
+DC current into each input pin            4.91 uA at tt, 6.40 uA at ss; at most 8.5 uA at       ``supply`` at the five
+                                          code 31 over -40 to 85 C and 3.0 to 3.6 V (row         corners, input_current row
+                                          input_current)
+supply current IDD                        59.16 uA at tt, 77.15 uA at ss (-40 C, 3.0 V), the     ``supply`` at the five
+                                          largest over the corners                              corners
+macro's total current, IDD + 2 pins       68.98 uA at tt, 89.95 uA at ss                        ``supply`` at the five
+                                                                                                corners
+IREF                                      1.0 uA into the pin; the trim absorbs its error at    ``make integration``
+                                          test. The corner then moves by 0.34 (ss) to 0.65
+                                          (ff) percent for each percent that IREF moves
+output drive                              10 pF to VSS on each output, no resistive load        every bench's load
+supply rejection, differential output     at most -110.3 dB at 100 Hz, -87.6 dB at 2 kHz,       ``make psrr``
+per volt of VDD                           -89.2 dB at 100 kHz, -72.0 dB at 1 MHz
+supply rejection, common-mode output      at most -7.4 dB at 100 Hz and 2 kHz, -11.8 dB at      ``make psrr``
+per volt of VDD                           100 kHz, -6.1 dB at 1 MHz
+========================================  ====================================================  ===========================
+
+The differential supply rejection comes only from the extracted core's own asymmetry, because the schematics are symmetric and mismatch is not simulated in that bench, so a real die rejects less. The common-mode output follows VCM, which is a fraction of VDD, and the next stage must reject it.
+
+The stopband is not flat. The smallest attenuation of the band that an ADC sampling at a given rate folds onto 0 to 2 kHz (the response from rate - 2 kHz to rate + 2 kHz, against the passband) is, over the five corners:
+
+================  ===================  ===========
+sample rate       least attenuation    corner
+================  ===================  ===========
+16 kHz            33.1 dB              sf
+32 kHz            45.4 dB              sf
+64 kHz            53.7 dB              ff
+128 kHz           49.7 dB              ff
+256 kHz           47.2 dB              ff
+512 kHz           55.3 dB              tt
+================  ===================  ===========
+
+Above about 100 kHz the OTAs no longer hold their summing nodes and the response levels off, so a faster ADC gains little from its rate, and one at 64 kHz or above sees at least 47 dB of rejection from this macro alone.
+
+For the trim at test the tester applies a 2 kHz differential tone of at most 0.8 Vpp at the input common mode VCM and measures the differential gain. After a code change VG settles within 23 us (11.8 us at ss to 22.3 us at ff, for a one-step change of bit 0, ``make integration``), and the filter's own response to the change decays with its poles' time constant of 113 us, so the gain is read no earlier than 1 ms after the change. One code step moves the 2 kHz gain by about 0.1 dB, so the gain must be resolved to 0.01 dB for the nearest code to be picked reliably.
 
 Model
 -----
 
 The Python model (``pearl_trim.model``, installed with the package) computes the trimmed biquad from its parts: the cells' K, VT and n, the tuning block's levels at the code, the integrating capacitors and each OTA's gain in its integrator, all from short block runs at the same corner (``benches/model_bench.py``). It agrees with the transistors' corner at the trimmed code within -0.15 to +0.94 percent at the five corners (``model --corner tt,ss,ff,sf,fs``), against the specification's 3 percent. Its equations and block runs are in the design notes, section Model.
 
-The model also gives THD against amplitude and frequency, the corner against code and the noise spectrum, which are too long for the sign-off run (``make records``, design notes section Model, Records). Its THD at 0.8 Vpp and 500 Hz follows the transistors' within 0.4 dB at every corner, for example -44.23 dB against -44.20 dB at ff, -40 C. At that point THD rises by about 12 dB for each doubling of the amplitude (-55.9 dB at 0.4 Vpp, -40.4 dB at 1.0 Vpp), and at 0.8 Vpp it is worst at 500 Hz of the frequencies run (-57.2 dB at 100 Hz, -45.8 dB at 1 kHz, -55.0 dB at 2 kHz). Its input noise comes within 1 to 3 percent of the noise bench's.
+The model also gives THD against amplitude and frequency, the corner against code and the noise spectrum, which are too long for the sign-off run (``make records``, design notes section Model, Records). The records below and the corner-against-code table above are from the netlist before the DAC's shaping and were not run again; at 27 C the shaping current is at most 0.12 nA over the corners (shaper bench), so the code table still holds, while the -40 C figures do not. Its THD at 0.8 Vpp and 500 Hz follows the transistors' within 0.4 dB at every corner, for example -44.23 dB against -44.20 dB at ff, -40 C. At that point THD rises by about 12 dB for each doubling of the amplitude (-55.9 dB at 0.4 Vpp, -40.4 dB at 1.0 Vpp), and at 0.8 Vpp it is worst at 500 Hz of the frequencies run (-57.2 dB at 100 Hz, -45.8 dB at 1 kHz, -55.0 dB at 2 kHz). Its input noise comes within 1 to 3 percent of the noise bench's.
 
 Area
 ----
 
-The macro takes about 1.02 mm2 (``make area``). The resistor-cell core is drawn and measures 291.3 um by 312.2 um (0.091 mm2). The rest is an estimate from the schematics: the MIM capacitors (integrating, Miller and the tuning block's) take 0.778 mm2 of plate and 0.793 mm2 with their edges, and the OTAs, tuning block and bias 0.045 mm2 of device area, counted at three times that when drawn. The drawn core is in ``doc/rarray_layout.png``.
+The macro takes about 1.06 mm2 (``make area``). The resistor-cell core is drawn and measures 291.3 um by 312.2 um (0.091 mm2). The rest is an estimate from the schematics: the MIM capacitors (integrating, Miller and the tuning block's) take 0.778 mm2 of plate and 0.793 mm2 with their edges, and the OTAs, tuning block, shaping generator and bias 0.060 mm2 of device area, counted at three times that when drawn. The drawn core is in ``doc/rarray_layout.png``.
 
 .. image:: rarray_layout.png

@@ -100,27 +100,27 @@ Operating levels
 The levels are read by ``benches/levels.inc`` at the code that the production trim picks at 27 C and 3.3 V. The design point is ss, -40 C, 3.0 V with passives wcs, printed by the drift bench at the ss corner.
 
 ==============================  ===========================  ===============================
-node                            tt, 27 C, 3.3 V, code 13     ss, -40 C, 3.0 V, wcs, code 30
+node                            tt, 27 C, 3.3 V, code 13     ss, -40 C, 3.0 V, wcs, code 29
 ==============================  ===========================  ===============================
-VG (all triode gates)           2.781 V                      2.853 V
-VSREF                           0.346 V                      0.191 V
-summing node S1P                0.387 V                      0.339 V
-VCM                             1.401 V                      1.362 V
-cell drop U0 (VCM - S1P)        1.013 V                      1.023 V
-Ub (VG - S1P)                   2.394 V                      2.514 V
-VDD - 0.1 V - VG                0.419 V                      0.047 V
+VG (all triode gates)           2.778 V                      2.848 V
+VSREF                           0.345 V                      0.191 V
+summing node S1P                0.383 V                      0.331 V
+VCM                             1.399 V                      1.360 V
+cell drop U0 (VCM - S1P)        1.016 V                      1.029 V
+Ub (VG - S1P)                   2.395 V                      2.517 V
+VDD - 0.1 V - VG                0.422 V                      0.052 V
 ==============================  ===========================  ===============================
 
-Runs: ``function --corner tt`` and ``drift --corner ss`` (temp -40, vdd 3.0).
+Runs: ``function`` at tt and ``drift`` at ss (temp -40, vdd 3.0) in the sign-off run of the spec rows, extracted core.
 
 With these levels the cell's lower region edge (U0 - 0.2 V against VT) leaves 0.25 V at tt and 0.17 V at the design point. The upper edge ((Ub - VT)/n against U0 + 0.2 V) leaves 0.18 V at tt and 0.20 V at the design point. The narrowest window is at ff, -40 C (section Linearity revision).
 
-At the design point the summing node sits 0.15 V above VSREF. The follower's VSREF falls to 0.19 V there, below the 0.35 V that the degenerated sinks need, so the sinks settle the summing node where they can carry the cells' current. The architecture's rule of summing nodes within 5 mV of VSREF is therefore not kept: they are 42 mV apart at tt and 149 mV apart at the design point. The trim absorbs the shift, and the drift bench at ss stays within 1.56 to 2.24 kHz.
+At the design point the summing node sits 0.14 V above VSREF. The follower's VSREF falls to 0.19 V there, below the 0.35 V that the degenerated sinks need, so the sinks settle the summing node where they can carry the cells' current. The architecture's rule of summing nodes within 5 mV of VSREF is therefore not kept: they are 38 mV apart at tt and 141 mV apart at the design point. The trim absorbs the shift, and the drift bench at ss stays within 1.56 to 2.24 kHz.
 
 VG against VDD - 0.1 V
 ~~~~~~~~~~~~~~~~~~~~~~
 
-VG stays below VDD - 0.1 V in every run so far. The least room is 0.026 V at ss, 85 C, 3.0 V with code 30 (drift bench at ss). The room at the design point itself is 0.047 V. Both ends of the temperature range at ss and 3.0 V are now within 50 mV of the limit, because the cells were lengthened until the room was spent on linearity.
+VG stays below VDD - 0.1 V in every run so far. The least room is 0.029 V at ss, 85 C, 3.0 V with code 29 (drift bench at ss in the sign-off run of the spec rows). The room at the design point itself is 0.052 V. Both ends of the temperature range at ss and 3.0 V are now within 50 mV of the limit, because the cells were lengthened until the room was spent on linearity.
 
 The vg_room row bounds the VG budget of the replica stack and the cells, not the DAC's accuracy. The DAC's output devices need about 0.19 V under VDD to stay in saturation, so at ss, -40 C, 3.0 V, code 29, the offset device is 31 mV and a unit's drain-end finger 61 mV short of its saturation voltage, and the DAC gives 2.337 uA against 2.415 uA at 27 C and 3.3 V. The same corner at 3.3 V keeps both in saturation (154 and 121 mV of room) and gives 2.465 uA:
 
@@ -227,25 +227,29 @@ With an ideal shaping current on the schematic, alpha of 0.23 gave -46.5 dB at f
 Circuit
 ~~~~~~~
 
-The shaping generator is a block of its own (``shape``), self-biased from VDD, placed beside the tuning block.
+The shaping generator is a block of its own (``spice/shaper.spice``), placed beside the tuning block and fed from VDD and the tuning block's PB line.
 
 ==========================  ===============================================================================
 part                        what it does
 ==========================  ===============================================================================
-PTAT core                   pnpMPA Q1 (one unit) and Q2 (eight units), a matched NMOS pair over them and a
-                            PMOS mirror on top; R2 in series with Q2 sets Ip = dVBE / R2
-CTAT branch                 an NMOS on the core's NMOS gate line, its source on R1, so Ic = VBE1 / R1
-                            (its VGS matches the core's diode at T0, where Ic = Ip)
-difference and clip         a PMOS copy of Ic and an NMOS copy of Ip meet at one node, whose NMOS diode
-                            takes Ic - Ip; below zero the node falls and the diode carries nothing
-outputs                     from the diode's gate line: ISO, an NMOS sink on the offset line; ISU, through a
-                            PMOS turn-around, a source into the units' line, 1.27 times ISO by mirror ratio
-start-up                    a weak pull-up on a node that turns on an NMOS from the PMOS gate line to the NMOS
-                            gate line while the core is off; the core's NMOS gate line pulls it down once
-                            the core runs
+PTAT core                   pnpMPA Q1 (one unit) and Q2 (eight units), an NMOS pair of 30/40 over them and
+                            a PMOS mirror of 4/40 on top, with R2 (eight rppd units) in series with Q2, so
+                            Ip = dVBE / R2
+CTAT branch                 an NMOS equal to the pair's, on the core's NMOS gate line, with its source on R1
+                            (101 units), so Ic = VBE1 / R1 while its VGS matches the pair's near T0
+difference and clip         a PMOS copy of Ip and the CTAT branch meet at one node, whose PMOS diode (six
+                            7.75/10 fingers) takes Ic - Ip; above T0 the node rises to VDD and the diode
+                            carries nothing
+outputs                     ISU, ten 8/10 copies of the diode, sourced into the units' line PBU; ISO, seven
+                            copies into a cascoded NMOS mirror of eight to nine, sunk from the offset line
+                            PBO, so ISU is 1.27 times ISO
+start-up                    three equal 1/40 PMOS on PB feed about 25 nA each into both sides of the core
+                            and into the difference node, so the core has no state without current; the
+                            current entering each side is the same, so Ip and Ish keep the values of the
+                            core without them
 ==========================  ===============================================================================
 
-R1 and R2 are series strings of one rppd unit, so T0 is set by their ratio and the pnp's VBE, and only alpha scales with the sheet resistance (1/R, 234 to 286 ohm/sq over the res corners). R1 / R2 = 12 puts T0 near 33 C, and the ratio is set in steps of one unit of R1 (about 1.4 K each) to T0 = 26 C, just below the trim temperature, so that the trim never sees the shaping and the hot end keeps today's levels.
+R1 and R2 are series strings of one rppd unit, so T0 is set by their ratio and the pnp's VBE, and only alpha scales with the sheet resistance (1/R, 234 to 286 ohm/sq over the res corners). R1 of 101 units against R2 of 8 puts T0 at 25.8 C at tt, and the ratio is set in steps of one unit of R1 (about 1.4 K each), just below the trim temperature, so that the trim never sees the shaping and the hot end keeps today's levels.
 
 The tuning block gets two new reference lines at a quarter of the old line current, each a PMOS diode fed by an NMOS from the IREF diode, both 10/40 (four 10/10 fingers in series), so the line keeps the old diode's width and gate pitch: PBO for the offset device (13.6/10, 1.36 uA) and PBU for the units (1/30 each, about 36.7 nA in place). Devices of 2.5/10 would give 237 nA instead of 250 nA and a temperature slope of their own (review item S1). ISO adds to PBO's diode current and ISU replaces part of PBU's. The summing-level follower's bias (xmb) stays on the old PB line, which is not shaped, because VSREF would otherwise move by 19 to 35 mV at -40 C.
 
@@ -272,8 +276,8 @@ quantity                                  budget
 ========================================  ==========================================================================
 alpha, nominal and over res corners       0.26, 0.236 to 0.289, inside the usable 0.20 to 0.32
 T0                                        26 C nominal. One sigma of about 2 K: 1.6 K from the NMOS pair's offset
-                                          (0.49 mV between two 20/20 devices, 3 K/mV on dVBE, so the pair gets more
-                                          area), 0.2 K from the PMOS mirror, 0.2 K from the pnp over the hbt corners,
+                                          (0.49 mV between two 20/20 devices, 3 K/mV on dVBE; built at 30/40, three
+                                          times the area, so about 0.28 mV and 0.9 K), 0.2 K from the PMOS mirror, 0.2 K from the pnp over the hbt corners,
                                           0.15 K from the R1/R2 ratio and about 1.5 K from the difference copies at 0.9
                                           percent, which are sized for 0.5 percent. The kit has no pnpMPA mismatch
                                           model, so Q1 against Q2 is an assumption. Below 27 C alpha shrinks to alpha
@@ -281,8 +285,7 @@ T0                                        26 C nominal. One sigma of about 2 K: 
                                           loses 0.034 uVrms a kelvin at ss, 85 C, cap bcs
 supply current at tt                      core 0.21, CTAT branch 0.11, difference copies 0.22, start-up 0.02 and
                                           outputs 0.01 uA at 27 C, plus the two quarter lines 0.5 uA: 1.07 uA of
-                                          the 2.11 uA of room. If more is needed, the follower's PB line can also
-                                          run at a quarter (0.75 uA less)
+                                          the 2.11 uA of room (built: the generator takes 0.40 uA)
 noise, 10 Hz to 2 kHz                     0.2 uVrms of the 0.40 uVrms of room at both temperature ends, for the
                                           shaping, the quarter lines and T0 above 27 C (0.17 uVrms at T0 + 3 sigma).
                                           Shaping and line noise reach VG, common to every cell, and the output only
@@ -301,12 +304,35 @@ the core's loop                           its return ratio through the PMOS mirr
                                           (the degeneration by R2 makes it so); the bench prints it
 ========================================  ==========================================================================
 
+Measured
+~~~~~~~~
+
+The generator alone on copies of the two quarter lines, of the offset device and of one unit (``shaper --corner C`` at each corner's own supply):
+
+======================  =========  =========  =========  =========  =========
+quantity                tt         ss         ff         sf         fs
+======================  =========  =========  =========  =========  =========
+Ip, -40 C               105.5 nA   95.8 nA    117.3 nA   117.0 nA   95.8 nA
+Ip, 27 C                134.4 nA   122.1 nA   149.5 nA   149.2 nA   122.2 nA
+Ip, 85 C                158.7 nA   144.2 nA   176.4 nA   176.1 nA   144.2 nA
+Iso, -40 C              66.1 nA    59.6 nA    73.9 nA    74.0 nA    59.7 nA
+Isu / Iso               1.268      1.269      1.267      1.268      1.268
+T0                      25.7 C     25.3 C     25.9 C     26.6 C     25.1 C
+alpha                   0.260      0.235      0.289      0.291      0.235
+supply current, 27 C    0.403 uA   0.366 uA   0.449 uA   0.448 uA   0.366 uA
+core loop, largest      -5.0 dB    -5.1 dB    -5.0 dB    -4.9 dB    -5.1 dB
+======================  =========  =========  =========  =========  =========
+
+Alone from the unpowered state (``shaper_startup``, VDD ramped in 10 us, the reference 0.3 ms late with a 50 us edge and time steps of at most 50 ns), Ip ends within 0.001 percent of its operating point at -40 and 85 C at every corner and supply, 290 to 350 us after the reference arrives. The core's return ratio, broken at its NMOS gate line with a double injection, stays 5 dB under unity at every frequency at -40, 27 and 85 C, so the loop has no crossing and no phase margin to hold. The row shaper_loop (the project's own) holds it under 0 dB at every corner. The start-up feed's three 1/40 devices add about 0.4 K of T0 for each percent of mismatch between them, which the T0 budget above does not yet carry. Mismatch and noise of the generator were not simulated in its own bench. In the filter, the noise bench counts its devices as a group of their own (noise_shaping_pct).
+
+A variant with R1 five units shorter puts T0 at 34.5 C at tt and 33.9 C at ss, beyond T0 + 3 sigma. At ss, 85 C, cap bcs its trim code falls from 10 to 9 and the noise is 39.87 uVrms against 40 (``noise --corner ss --at temp=85`` on a copy of the netlist with R1 of 96 units).
+
 DAC compliance limits the flatness at ss, -40 C, 3.0 V, where the offset device is already out of saturation (VDD - VG = 0.151 V). There the error lowers the DAC current, the safe direction for VG, and the level table records it.
 
 Verification
 ~~~~~~~~~~~~
 
-The drift bench prints the DAC current and the offset device's current at the held code at the corner's own temperature and at 27 C, with the generator's Ip, Iso and Isu, so the alpha that each corner gets is on record (at the ss code the DAC current alone hardly moves, by design). The start-up bench ramps VDD with IREF present and with IREF arriving late, and checks VG, VSREF and NSG against the operating point, the generator's Ip at both temperature ends (at least 38 nA, since a clipped Ish cannot tell a dead core at 85 C), the code span and Ish at -40 C (40 to 51 nA over the res corners at the nominal ratio). The crossings add ff and sf at -40 C with the res end opposite to the cap end, where alpha is smallest. thd, drift, vg_room, noise, offset, idd and every phase margin are rerun at every corner, and noise at ss, 85 C, cap bcs with T0 moved to its worst.
+The drift bench prints the DAC current and the offset device's current at the held code at the corner's temperature and at 27 C, with the generator's Ip, Iso and Isu, so the alpha that each corner gets is on record (at the ss code the DAC current alone hardly moves, by design). The start-up bench ramps VDD with IREF present at the corner's own temperature, and with IREF arriving 0.3 ms late at -40 C and at 85 C. After each ramp it holds VCM, VG, VSREF, NSG and the generator's gate line against the operating point, requires the generator's Ip of at least 38 nA (a clipped Ish cannot tell a dead core at 85 C), requires the units switched in between codes 0 and 31 to carry 31 times one unit's current within one unit (the offset device's own change between the two codes, down to -21.6 percent at ss, 85 C, 3.0 V where the DAC leaves saturation, is printed beside it), and at -40 C requires Iso between 0.20 and 0.32 of the offset line's feeder current, the usable window of alpha. The shaper bench runs the generator alone on copies of the two lines and prints Ip at both ends and at 27 C, T0, alpha, the ratio of Isu to Iso, its supply current and the return ratio of the core's loop. The crossings add ff and sf at -40 C with the res end opposite to the cap end, where alpha is smallest at the lowest codes. thd, drift, vg_room, noise, offset, idd and every phase margin run at every corner in the sign-off run, and noise also at ss, 85 C, cap bcs with T0 moved to its worst.
 
 Stretch limit at the fast, cold corner
 --------------------------------------
@@ -368,7 +394,7 @@ bias: PMOS reference line                                  1.0 uA
 measured (``supply --corner tt``)                          58.2 uA
 =========================================================  =========
 
-The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan. The split is for the ten-finger cells. With thirteen fingers (section Linearity revision) the supply bench gives 57.3 uA, and each input pin takes 4.91 uA. OTA1's tail at 4 uA and its CMFB tail at 0.33 uA (section Noise, attempt four) add 1.1 uA to the first stages; the sign-off run gives 57.89 uA at tt, at code 12.
+The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan. The split is for the ten-finger cells. With thirteen fingers (section Linearity revision) the supply bench gives 57.3 uA, and each input pin takes 4.91 uA. OTA1's tail at 4 uA and its CMFB tail at 0.33 uA (section Noise, attempt four) add 1.1 uA to the first stages; the sign-off run then gave 57.89 uA at tt, at code 12. The two quarter lines (0.5 uA) and the shaping generator (0.40 uA) bring it to 59.16 uA at code 13 in the sign-off run of the present netlist, 0.84 uA under the limit.
 
 Noise
 ~~~~~
@@ -710,11 +736,11 @@ Until a block is drawn, its nets carry an estimated wire capacitance to VSS. A n
 Bench run time
 --------------
 
-From zero, an operating point of the filter takes dynamic gmin stepping, about 1700 Newton iterations and 7 to 15 s of a core (more on a loaded machine). ``benches/nodeset.py`` (``make nodeset``) therefore writes seeds into ``benches/nodeset.inc``: the operating point at code 16 for each process corner at 27 C and 3.3 V, where the trim search runs, and at each sign-off corner's own temperature, supply and passives, each on the core's schematic and on its extraction. Its ``.if`` blocks pick the process corner by the kit's corner parameter ``sg13g2_hv_nmos_dphibo`` and the conditions by the supply and by ``nodeset_trim``, which the trim search sets while it runs; the nodes of the trim DAC follow the trim bits ``trim_b0`` to ``trim_b4`` of ``benches/fixture.inc``. The trim search sets each code with ``alterparam`` and ``reset``, so Newton starts from that code's seed and converges in 15 to 30 iterations (about 1.5 s); the last reset brings back the corner's own temperature, supply and seed. In ``offset --corner ss`` (two samples) and ``function --corner sf`` no analysis stepped gmin; a run at a corner's supply but at the other end of the temperature range, or at the other supply, still starts from an unsuited seed and steps gmin. A reset costs about 1.9 s, the netlist's parse.
+From zero, an operating point of the filter takes dynamic gmin stepping, about 1700 Newton iterations and 7 to 15 s of a core at 27 C (16 s with the shaping generator), and at ss, -40 C, 3.0 V it had not converged after ten minutes. ``benches/nodeset.py`` (``make nodeset``) therefore writes seeds into ``benches/nodeset.inc``: the operating point at code 16 for each process corner at 27 C and 3.3 V, where the trim search runs, solved from zero, and from that point the operating points at -40 and 85 C at 3.0 V, 3.6 V and the corner's own supply, each on the core's schematic and on its extraction. Its ``.if`` blocks pick the process corner by the kit's corner parameter ``sg13g2_hv_nmos_dphibo`` and the conditions by the supply and by ``nodeset_temp``, which the trim search sets to the run's temperature before it hands over, while ``nodeset_trim`` selects the 27 C points during the search; the nodes of the trim DAC follow the trim bits ``trim_b0`` to ``trim_b4`` of ``benches/fixture.inc``. The trim search sets each code with ``alterparam`` and ``reset``, so Newton starts from that code's seed and converges in 15 to 30 iterations; the last reset brings back the corner's own temperature, supply and seed. A reset and operating point take about 3.5 s with mismatch, and an offset sample with its trim search about 23 s of one core. ``make nodeset`` took 3.7 minutes. A stale file slowed the whole sign-off run past two hours (``doc/failures.rst``), so the seeds are regenerated after every netlist change. The search starts at the code that each process corner's nominal die picks (``trim_start`` in ``benches/fixture.inc``), with a first slope of 0.11 dB a code, so an offset sample's search takes two or three steps instead of four and picks the same code (``offset --corner ss``: the same 3.323 mV sigma, 505 s of run time for the 30 samples against 941 s).
 
 The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and the 32 codes of each in two runs of sixteen side by side; ``trim --corner ss`` took 1.5 minutes of wall time and 6 CPU minutes, about 3.5 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
 
-The stability bench measures the tuning block's loops at both ends of the temperature range, and every analysis at the temperature that the corner is not at steps gmin, so the five corners side by side (``stability --corner tt,ss,ff,sf,fs -j 5``) take 7.8 minutes of wall time and 20 CPU minutes, tt (three temperatures) the longest, against 1.9 and 6 minutes before. The model bench takes about 50 s at one corner and 2 minutes for all five side by side (``model --corner tt,ss,ff,sf,fs -j 5``), most of it the drift deck's trim. The whole ``.ci/run`` on a clean clone, before the model bench, took 24 minutes of wall time and 179 CPU minutes on 8 cores with the extracted core, within the 30-minute aim; the filter's spec check took 1349 s of it.
+The stability bench measures the tuning block's loops at both ends of the temperature range, seeded at each, and ``stability --corner ss`` takes 80 s. The start-up bench runs three ramps and six operating points for the code span, about 5.5 minutes at tt. The model bench takes about 50 s at one corner, most of it the drift deck's trim. In the sign-off run of the spec rows on this netlist (``signoff run signoff/lpf.toml --only spec``) the rows took 36.5 minutes of wall time on 8 cores: the trim and drift benches in the first 15 minutes, the 150 offset samples in the next 10, and the start-up and shaper benches last. This is over the 30-minute aim; it was run before the search's start above and before the generator's own start-up transient left the shaper bench (``make shaper`` runs it).
 
 Crossings
 ---------
@@ -732,4 +758,14 @@ tt, 27 C, 3.3 V, passives bcs              -53.0 dB     1.999 kHz   0.519 V   66
 tt, 27 C, 3.3 V, passives wcs              -53.0 dB     2.002 kHz   0.326 V   80.3 / 73.4 deg   77.6 / 76.8 deg
 =========================================  ===========  ==========  ========  ================  ================
 
-Every block works at every crossing. The cell pair misses the THD limit of -46 dB at ff, -40 C and 3.0 V, as the filter does at ff and -40 C (section Linearity revision), and that case stands in the pending list. The cell-pair bench does not depend on the supply or on the capacitors, so its ff figures at 85 C agree. The OTA loop bench takes each corner's summing and common-mode levels from its own table, not from the filter. The table is from ``make crossings`` on the netlist with OTA1's 4 uA tail and 40 pF Miller capacitors, run once, outside CI.
+The DAC's shaping is smallest at res wcs, and the lowest codes come with cap bcs, so the cold, fast crossings with the resistors opposite to the capacitors also run the filter's thd bench, with ff, -40 C, 3.0 V, passives bcs beside them (``make crossings``, drift, thd and stability benches, extracted core):
+
+=========================================  ===========  ==========  ========  ====================
+crossing                                   filter THD   corner      VG room   replica / follower PM
+=========================================  ===========  ==========  ========  ====================
+ff, -40 C, 3.0 V, passives bcs             -46.69 dB    2.434 kHz   0.360 V   72.6 / 69.0 deg
+ff, -40 C, 3.6 V, res wcs, cap bcs         -46.80 dB    2.434 kHz   0.808 V   78.5 / 76.7 deg
+sf, -40 C, 3.0 V, res wcs, cap bcs         -46.28 dB    2.176 kHz   0.217 V   79.6 / 70.6 deg
+=========================================  ===========  ==========  ========  ====================
+
+Every block works at every crossing. The cell pair misses the THD limit of -46 dB at ff, -40 C and 3.0 V, because its bench holds the stack current flat over temperature as the DAC did before its shaping, and that case stands in the pending list; the filter meets it there. The cell-pair bench does not depend on the supply or on the capacitors, so its ff figures at 85 C agree. The OTA loop bench takes each corner's summing and common-mode levels from its own table, not from the filter. The table is from ``make crossings`` on the netlist with OTA1's 4 uA tail and 40 pF Miller capacitors, run once, outside CI.

@@ -15,37 +15,42 @@ INP/INN ---[==]---+-----||-----+   V1     +---[==]---+-----||-----+
 TRIM[4:0] -> DAC -> replica stack -> VG (triode gates), VCM tap
 VDD ratio -> VSREF follower; replica cell -> sinks and OTA output loads
 IREF -> bias mirrors -> OTAs, DAC, tuning generator
+shaping generator (PTAT - CTAT, zero above 26 C) -> DAC offset line up, unit line down at cold
 ```
 
 ## Results
 
-Every figure below is from `signoff run --release` of both configurations, with the drawn core (`rarray`) as its extracted netlist in every filter bench and the other blocks as schematics with estimated wire loads. Each row shows its worst value over the five locked corners, the temperatures and supplies that it runs, and the room left to its limit.
+Every figure below is from the sign-off run of the rows on this netlist (`signoff run signoff/lpf.toml --only spec`, and `signoff/rarray.toml` for cell_thd), with the drawn core (`rarray`) as its extracted netlist in every filter bench and the other blocks as schematics with estimated wire loads. The start-up figures at ss, sf and fs are from `signoff sim signoff/lpf.toml startup --corner ss,sf,fs` after the bench's code-span check was corrected. Each row shows its worst value over the five locked corners, the temperatures and supplies that it runs, and the room left to its limit.
 
 | row | limit | worst | where | room | status |
 |---|---|---|---|---|---|
-| function_tt | -3.28 to -2.76 dB | -2.980 dB | tt | 0.22 dB | met |
-| function | -7.2 to -1.2 dB | -2.843 dB | sf | 1.64 dB (-4.23 dB at fs, 2.97 dB from the lower limit) | met |
-| trim | 1.94 to 2.06 kHz | 2.015 kHz | ff | 0.045 kHz | met |
-| drift | 1.40 to 2.60 kHz | 1.566 kHz | ss, 85 C, 3.0 V | 0.166 kHz | met |
-| vg_room (project's own) | at least 0 V | 0.028 V | ss, 85 C, 3.0 V | 0.028 V | met |
-| thd | at most -46 dB | -44.20 dB | ff, -40 C | -1.80 dB | out of reach (met at tt, ss and fs) |
-| thd_stretch | at most -55 dB | -44.20 dB | ff, -40 C | | stretch, not met |
-| noise | at most 40 uVrms | 39.60 uVrms | ss, 85 C, cap bcs | 0.40 uVrms | met |
-| offset | at most 8 mV sigma | 3.37 mV | sf, 30 samples | 4.63 mV | met at every corner |
-| pm_dm_int1 | at least 55 deg | 67.6 deg | ff | 12.6 deg | met |
-| pm_cm_int1 | at least 55 deg | 67.8 deg | sf | 12.8 deg | met |
-| pm_dm_int2 | at least 55 deg | 58.0 deg | ff | 3.0 deg | met |
-| pm_cm_int2 | at least 55 deg | 64.0 deg | sf | 9.0 deg | met |
-| idd | at most 60 uA | 57.89 uA | tt | 2.11 uA | met |
-| startup | at most 2 ms | 0.264 ms | fs | 1.74 ms | met |
-| input_current (project's own) | at most 8.5 uA | 7.76 uA | ff | 0.74 uA | met |
-| model | -3 to 3 % | +0.94 % | sf | 2.06 % | met at every corner (-0.15 to +0.94 %) |
-| cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | out of reach |
-| area.macro_mm2 (goal) | reported | 1.016 mm2 | | | printed by `make area`; the goals check cannot read it |
+| function_tt | -3.28 to -2.76 dB | -2.867 dB | tt | 0.107 dB | met |
+| function | -7.2 to -1.2 dB | -1.839 dB | sf | 0.64 dB (-4.24 dB at fs, 2.96 dB from the lower limit) | met |
+| function_cm (project's own) | -7.2 to -1.2 dB | -3.136 dB | tt, inputs 50 mV above VCM | 2.94 dB | met |
+| trim | 1.94 to 2.06 kHz | 1.984 kHz | sf | 0.044 kHz | met |
+| drift | 1.40 to 2.60 kHz | 1.565 kHz and 2.505 kHz | ss, 85 C, 3.0 V and ff, -40 C, 3.6 V | 0.165 kHz and 0.095 kHz | met |
+| vg_room (project's own) | at least 0 V | 0.029 V | ss, 85 C, 3.0 V | 0.029 V | met |
+| thd | at most -46 dB | -46.68 dB | sf, -40 C | 0.68 dB (-47.42 dB at ff, -40 C) | met at every corner |
+| thd_stretch | at most -55 dB | -46.68 dB | sf, -40 C | | stretch, not met (met at 85 C at every corner) |
+| noise | at most 40 uVrms | 39.66 uVrms | ss, 85 C, cap bcs | 0.34 uVrms | met |
+| offset | at most 8 mV sigma | 3.54 mV | sf, 30 samples | 4.46 mV | met at every corner |
+| pm_dm_int1 | at least 55 deg | 68.0 deg | ff | 13.0 deg | met |
+| pm_cm_int1 | at least 55 deg | 68.4 deg | sf | 13.4 deg | met |
+| pm_dm_int2 | at least 55 deg | 58.3 deg | ff | 3.3 deg | met |
+| pm_cm_int2 | at least 55 deg | 63.8 deg | sf | 8.8 deg | met |
+| pm_replica | at least 55 deg | 72.9 deg | ff, 85 C | 17.9 deg | met at both temperature ends |
+| pm_vsref | at least 55 deg | 70.2 deg | sf, 85 C | 15.2 deg | met at both temperature ends |
+| shaper_loop (project's own) | at most 0 dB | -4.94 dB | sf | 4.94 dB | met, no crossing |
+| idd | at most 60 uA | 59.16 uA | tt | 0.84 uA | met |
+| startup | at most 2 ms | 0.606 ms | sf, -40 C, IREF 0.3 ms late | 1.394 ms | met, IREF present and late at both temperature ends |
+| input_current (project's own) | at most 8.5 uA | 7.68 uA | fs | 0.82 uA | met |
+| model | -3 to 3 % | +0.75 % | sf | 2.25 % | met at every corner (-0.15 to +0.75 %) |
+| cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | open: the cell-pair bench holds the stack current flat (signoff/pending) |
+| area.macro_mm2 (goal) | reported | 1.063 mm2 | | | printed by `make area`; the goals check cannot read it |
 
-`signoff run --release` was run once on each configuration, on commit 1e0e079. Both ended in SIGNOFF FAIL, so this release is not signed off. On `signoff/rarray.toml` lock, DRC, LVS, PEX and the planted layout fault passed, and the spec check failed on cell_thd alone (-44.50 dB at ff, -40 C). On `signoff/lpf.toml` lock, 15 of the 16 rows and all three planted faults passed, the spec check failed on thd alone (-44.20 dB at ff, -40 C), and the goals check failed because it reads only the rows' own figures and never the area bench's (a fault of the tool, see `signoff/pending`). The release bars accept an open row only where the lock marks it out of reach, and the pending rows of thd, cell_thd and the crossing at ff, -40 C list the three attempts and the best figure that such a mark needs. The lpf run took 28.6 minutes of wall time and 158 CPU minutes on 8 cores with the model's records running beside it, and the rarray run 31 s. `.ci/run` runs the same checks without `--release`, where every failing item stands in `signoff/pending`, so both configurations end in SIGNOFF OPEN.
+The spec rows' run took 36.5 minutes of wall time on 8 cores, over the 30-minute aim, before the trim search started from each corner's nominal code and before the shaping generator's own start-up transient moved out of CI (design notes, section Bench run time). `.ci/run` runs every check of both configurations without `--release`, where every failing item stands in `signoff/pending`, so both configurations end in SIGNOFF OPEN. No release was cut from this netlist.
 
-The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. Every planted fault is caught: a bias pull drawn 1 um long (idd), the second integrator's capacitors drawn 436.1 um long instead of 476.1 um (model), the trim procedure's distance taken in linear gain (its own test) and the core's triode gates drawn on their drains (LVS). The Python model (`pearl_trim.model`) agrees with the transistors' trimmed corner within 1 percent at every corner. The design's levels, budgets and model are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
+The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. It is drawn mirror-symmetric and not yet common-centroid (signoff/pending). Every planted fault is caught: a bias pull drawn 1 um long (idd), the second integrator's capacitors drawn 436.1 um long instead of 476.1 um (model), the trim procedure's distance taken in linear gain (its own test) and the core's triode gates drawn on their drains (LVS). The Python model (`pearl_trim.model`) agrees with the transistors' trimmed corner within 1 percent at every corner. The design's levels, budgets and model are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
 
 ## Sign-off
 
@@ -64,7 +69,7 @@ The second installs the package `pearl_trim` with numpy and scipy, and the comma
 
 | command | what it does |
 |---|---|
-| `pearl-trim-code gains.csv` | the production trim procedure: reads the measured 2 kHz gain of each code (a CSV file with the header code,gain_db) and prints the code nearest -3.01 dB, like `python3 -m pearl_trim.trim gains.csv` in the tree |
+| `pearl-trim-code gains.csv` | the production trim procedure: reads the measured 2 kHz gain of each code (a CSV file with the header code,gain_db) and prints the code nearest -3.01 dB, like `python3 -m pearl_trim.trim gains.csv` in the tree; it exits with status 3 when that code's gain misses -3.283 to -2.761 dB and 4 when the gain does not rise with code (datasheet, section Trim) |
 | `make test` | the unit tests (trim procedure, model, noise split, the benches' worst picks and readers, nodeset templates, rule measures, area, plot readers), the core's layout, the area figure, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
 | `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then a results table |
 | `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` |
@@ -77,6 +82,10 @@ The second installs the package `pearl_trim` with numpy and scipy, and the comma
 | `make plots` | the datasheet's plots in `doc/` (response, THD against temperature, input noise density, corner against code) from shape, thd and noise runs in `build/plots/` (outside CI). The corner against code reads `build/records/trim/CORNER/codes.csv` from `make records` (or `RECORDS=folder`), and the script stops with a message while those tables are missing. |
 | `make ota` | each OTA block's own loop and DC benches with model loads at the five corners |
 | `make pwell` | the isolated p-well device check |
+| `make headroom` | each summing node's gap to VSREF and each sink unit's room above saturation, on the core's schematic at the five corners and both temperature ends (outside CI) |
+| `make psrr` | the differential and common-mode output per volt of VDD at 100 Hz, 2 kHz, 100 kHz and 1 MHz at the five corners (outside CI) |
+| `make integration` | input impedance, alias rejection at ADC sample rates, the corner's sensitivity to IREF and the settling after a code step at the five corners (outside CI) |
+| `make shaper` | the shaping generator alone at the five corners: its currents, T0, alpha, core loop and start-up from the unpowered state (outside CI, except the loop's row) |
 | `make nodeset` | extracts the drawn core and renews the operating-point seeds in `benches/nodeset.inc` after a netlist or layout change |
 
 Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `make plots` also installs matplotlib for `python3`. `.ci/run` runs the two set-up commands and then `make test` with an empty HOME.
@@ -85,7 +94,7 @@ Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under 
 
 | folder | contents |
 |---|---|
-| spice/ | the blocks (ota1, ota, rarray, tune, bias) and the top, lpf |
+| spice/ | the blocks (ota1, ota, rarray, tune, shaper, bias) and the top, lpf |
 | benches/ | ngspice decks for the rows, the trim, noise, model, records and area command benches, the model's block decks (benches/model/), the noise split, the crossings configuration, the OTA block benches and the results table |
 | pearl_trim/ | the production trim procedure and the Python model of the biquad |
 | tables/ | gm/ID tables of the sg13_hv devices and their generator |
