@@ -266,7 +266,7 @@ Ic = VBE1 / R1          127 nA     109 nA     107 nA     91 nA
 Ish = Ic - Ip           45 nA      4 nA       0          0 (clipped)
 ======================  =========  =========  =========  =========
 
-Ish rises by about 0.61 nA/K below T0, about 40 nA at -40 C with T0 at 26 C. Mirrored at about 1.6 into PBO (65 nA) and 1.27 times that into PBU (82.5 nA), it gives alpha = 65 nA / 0.25 uA = 0.26, 0.236 at res wcs and 0.289 at res bcs. The figures above are for R1 = 120 units, whose T0 is 33 C.
+Ish rises by about 0.61 nA/K below T0, about 40 nA at -40 C with T0 at 26 C. Mirrored at about 1.6 into PBO (65 nA) and 1.27 times that into PBU (82.5 nA), it gives alpha = 65 nA / 0.25 uA = 0.26, 0.236 at res wcs and 0.289 at res bcs. The figures above are the plan's, for R2 = 10 and R1 = 120 units, whose T0 is 33 C. The built generator, with R2 of 8 and R1 of 101 units, is measured below.
 
 Budgets
 ~~~~~~~
