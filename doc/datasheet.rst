@@ -177,7 +177,7 @@ For the trim at test the tester applies a 2 kHz differential tone of at most 0.8
 Model
 -----
 
-The Python model (``pearl_trim.model``, installed with the package) computes the trimmed biquad from its parts: the cells' K, VT and n, the tuning block's levels at the code, the integrating capacitors and each OTA's gain in its integrator, all from short block runs at the same corner (``benches/model_bench.py``). It agrees with the transistors' corner at the trimmed code within -0.15 to +0.94 percent at the five corners (``model --corner tt,ss,ff,sf,fs``), against the specification's 3 percent. Its equations and block runs are in the design notes, section Model.
+The Python model (``pearl_trim.model``, installed with the package) computes the trimmed biquad from its parts: the cells' K, VT and n, the tuning block's levels at the code, the integrating capacitors and each OTA's gain in its integrator, all from short block runs at the same corner (``benches/model_bench.py``). It agrees with the transistors' corner at the trimmed code within -0.15 to +0.75 percent at the five corners (model bench in the sign-off run), against the specification's 3 percent. Its equations and block runs are in the design notes, section Model.
 
 The model also gives THD against amplitude and frequency, the corner against code and the noise spectrum, which are too long for the sign-off run (``make records``, design notes section Model, Records). The records below and the corner-against-code table above are from the netlist before the DAC's shaping and were not run again; at 27 C the shaping current is at most 0.12 nA over the corners (shaper bench), so the code table still holds, while the -40 C figures do not. Its THD at 0.8 Vpp and 500 Hz follows the transistors' within 0.4 dB at every corner, for example -44.23 dB against -44.20 dB at ff, -40 C. At that point THD rises by about 12 dB for each doubling of the amplitude (-55.9 dB at 0.4 Vpp, -40.4 dB at 1.0 Vpp), and at 0.8 Vpp it is worst at 500 Hz of the frequencies run (-57.2 dB at 100 Hz, -45.8 dB at 1 kHz, -55.0 dB at 2 kHz). Its input noise comes within 1 to 3 percent of the noise bench's.
 

@@ -659,19 +659,19 @@ The capacitors come from their designed sizes (``C1_SIDE_UM`` and ``C2_SIDE_UM``
 Agreement
 ~~~~~~~~~
 
-The row ``model`` holds the model's corner within 3 percent of the transistors' at every corner. From ``signoff sim signoff/lpf.toml model --corner tt,ss,ff,sf,fs`` on the present netlist, drawn core extracted (the release run gave the same errors):
+The row ``model`` holds the model's corner within 3 percent of the transistors' at every corner. From the model bench in the sign-off run of the spec rows on the present netlist, drawn core extracted:
 
 ======  ====  ==============  ==========  ============  ===========  ====================
 corner  code  transistors     model       error         ideal OTAs   sinks, node 1
 ======  ====  ==============  ==========  ============  ===========  ====================
-tt      12    1.9859 kHz      1.9906 kHz  +0.24 %       2.0009 kHz   4.9 uS
-ss      29    1.9748 kHz      1.9831 kHz  +0.42 %       2.0438 kHz   34.7 uS
-ff      2     1.8881 kHz      1.8913 kHz  +0.17 %       1.8905 kHz   about 0
-sf      7     1.9869 kHz      2.0055 kHz  +0.94 %       2.0520 kHz   27.6 uS
-fs      18    1.7859 kHz      1.7832 kHz  -0.15 %       1.8030 kHz   10.3 uS
+tt      13    2.0042 kHz      2.0088 kHz  +0.23 %       2.0196 kHz   5.2 uS
+ss      29    1.9721 kHz      1.9803 kHz  +0.41 %       2.0409 kHz   34.7 uS
+ff      2     1.8802 kHz      1.8835 kHz  +0.17 %       1.8829 kHz   about 0
+sf      7     2.2209 kHz      2.2376 kHz  +0.75 %       2.2947 kHz   30.4 uS
+fs      18    1.7823 kHz      1.7797 kHz  -0.15 %       1.7994 kHz   10.3 uS
 ======  ====  ==============  ==========  ============  ===========  ====================
 
-Each figure is at the corner's own temperature and supply, with the code trimmed at 27 C and 3.3 V, so the corners other than tt show the drift. Against ideal OTAs, the finite OTAs move the corner by +0.04 to -3.0 percent, most at the cold corners, where the summing nodes' conductance that the OTAs must hold is largest because of the sinks. The cell fit misses the swept slope by 0.1 to 0.9 percent rms over its span. The stack equation is 43 to 67 mV above the measured stack level, because its devices leave strong inversion at the bottom, so the model takes VG from the levels run and uses the equation only to explain it.
+Each figure is at the corner's own temperature and supply, with the code trimmed at 27 C and 3.3 V, so the corners other than tt show the drift. Against ideal OTAs, the finite OTAs move the corner by -0.14 to -3.4 percent, most at the cold corners, where the summing nodes' conductance that the OTAs must hold is largest because of the sinks. The cell fit misses the swept slope by 0.1 to 0.9 percent rms over its span. The stack equation is 43 to 67 mV above the measured stack level, because its devices leave strong inversion at the bottom, so the model takes VG from the levels run and uses the equation only to explain it.
 
 At tt the model's offset gains are 8.72 from OTA1's input, 2.90 from OTA2's and 0.331 mV per nA at either summing node, against 8.79, 2.95 and 0.331 mV per nA from the sensitivity bench (``sensitivity --corner tt``, the transistors). The older figures of 10.4 and 3.5 in the section Output offset were run on an earlier netlist.
 
