@@ -38,7 +38,7 @@ LEVELS_NETS = {"xdut.xbody.xtune.": "xtune.", "xdut.xbody.xcore.": "xcore.", "xd
                "xdut.vg": "vg", "xdut.s1p": "s1p", "xdut.s1n": "s1n", "xdut.s2p": "s2p", "xdut.s2n": "s2n",
                "xdut.v1p": "v1p", "xdut.v1n": "v1n", "xdut.vsref": "vsref", "xdut.rt": "rt", "xdut.vpr": "vpr",
                "xdut.fx": "fx", "xdut.xbody.nsg": "nsg", "xdut.xbody.pb": "pb", "vcm": "vcm", "inp": "inp",
-               "inn": "inn"}
+               "inn": "inn", "iref": "iref", "xdut.xbody.ib1": "ib1", "xdut.xbody.ib2": "ib2"}
 OTA_NETS = {
     "ota1": {"xdut.xbody.xota1.": "xota.", "xdut.s1p": "inp", "xdut.s1n": "inn", "xdut.v1p": "outp",
              "xdut.v1n": "outn", "xdut.cms1": "cms", "xdut.xbody.ib1": "ibias", "xdut.xbody.il1": "iload"},
@@ -144,13 +144,21 @@ def fit_amplifier(path):
     return amplifier, float(np.sqrt(np.mean(fitted.fun ** 2)))
 
 
+def filter_deck(deck):
+    """The drift deck with its operating point at the corner's conditions printed before the DAC's 27 C run."""
+    marker = re.compile(r"(?m)^\.include \S*dac_trim\.inc$")
+    if len(marker.findall(deck)) != 1:
+        raise BenchError("the drift deck does not include dac_trim.inc exactly once")
+    return marker.sub(lambda match: ".control\nprint all > operating_point.txt\n.endc\n" + match.group(0), deck)
+
+
 def measure(folder, header, netlist):
     """The block runs at the corner: the model's parameters, and the transistors' corner at the held code."""
 
     # the transistors' corner at the code that the production trim picks at 27 C and 3.3 V
-    # its operating point there seeds the block runs, which would otherwise step gmin for minutes when cold
-    deck = bench_deck("drift.sp", header, netlist).replace(
-        "\n.end\n", "\n.control\nprint all > operating_point.txt\n.endc\n.end\n")
+    # its operating point there seeds the block runs, which would otherwise step gmin for minutes when cold;
+    # it is printed before the dac's 27 C run, which leaves the deck at the trim's conditions
+    deck = filter_deck(bench_deck("drift.sp", header, netlist))
     output = simulate(folder, "filter", deck)
     voltages = operating_point(folder / "filter" / "operating_point.txt")
     code = int(figure(output, "trim_code"))

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from command import BenchError  # noqa: E402
-from model_bench import fit_amplifier, nodesets, operating_point, read_columns  # noqa: E402
+from model_bench import filter_deck, fit_amplifier, nodesets, operating_point, read_columns  # noqa: E402
 from pearl_trim import model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -62,6 +62,19 @@ class Benches(unittest.TestCase):
             operating_point(self.written("operating_point.txt", "xdut.vg 2.7\n"))
         with self.assertRaises(BenchError):
             nodesets({"other": 1.0}, {"xdut.vg": "vg"})
+
+
+class FilterDeck(unittest.TestCase):
+
+    # the seeds must be printed at the corner's conditions, before the dac's run at 27 C and 3.3 V
+    def test_print_comes_before_the_dac_run(self):
+        deck = filter_deck("* drift\n.include /b/levels.inc\n.include /b/dac_trim.inc\n\n.end\n")
+        self.assertLess(deck.index("print all > operating_point.txt"), deck.index("dac_trim.inc"))
+        self.assertGreater(deck.index("print all"), deck.index("levels.inc"))
+
+    def test_deck_without_the_dac_run_fails(self):
+        with self.assertRaisesRegex(BenchError, "dac_trim.inc exactly once"):
+            filter_deck("* drift\n.include /b/levels.inc\n.end\n")
 
 
 if __name__ == "__main__":
