@@ -327,6 +327,8 @@ Alone from the unpowered state (``shaper_startup``, VDD ramped in 10 us, the ref
 
 A variant with R1 five units shorter puts T0 at 34.5 C at tt and 33.9 C at ss, beyond T0 + 3 sigma. At ss, 85 C, cap bcs its trim code falls from 10 to 9 and the noise is 39.87 uVrms against 40 (``noise --corner ss --at temp=85`` on a copy of the netlist with R1 of 96 units).
 
+In the filter, with the drawn core extracted, the sign-off run of the spec rows gives THD at -40 C of -47.42 dB at ff and -46.68 dB at sf, the worst two corners, against -44.20 and -44.60 dB before the shaping. At ff, -40 C, 3.6 V the offset device carries 1.779 uA against 1.370 uA at 27 C, 30 percent more, and the corner is 2.505 kHz against the drift row's 2.60 kHz. VG room at ss is 0.052 V at -40 C and 0.029 V at 85 C, as before, and the supply current at tt is 59.16 uA.
+
 DAC compliance limits the flatness at ss, -40 C, 3.0 V, where the offset device is already out of saturation (VDD - VG = 0.151 V). There the error lowers the DAC current, the safe direction for VG, and the level table records it.
 
 Verification
