@@ -53,7 +53,7 @@ foreach case_temp $temps
   * 1 TOhm from every node to ground gives them the discharged level of a chip before power-up
   * and draws 3 pA at 3 V, against the 1 uA reference
   option trtol=1 rshunt=1e12
-  tran 5u 2.5m
+  tran 2u 2.5m
 
   * settled: common mode within 10 mV and difference within 5 mV of their values at the end
   meas tran common_end avg outcommon from=2.3m to=2.5m
