@@ -742,7 +742,7 @@ From zero, an operating point of the filter takes dynamic gmin stepping, about 1
 
 The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and the 32 codes of each in two runs of sixteen side by side; ``trim --corner ss`` took 1.5 minutes of wall time and 6 CPU minutes, about 3.5 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
 
-The stability bench measures the tuning block's loops at both ends of the temperature range, seeded at each, and ``stability --corner ss`` takes 80 s. The start-up bench runs three ramps of 2.5 ms with steps of at most 2 us and six operating points for the code span, about 5.5 minutes at one corner. Steps of 5 us took 4.4 minutes at sf with the same settling times within 0.4 us, but stopped at ss, -40 C with the time step too small at the shaping core's pnp as it turned on, so the 2 us steps stay. The model bench takes about 40 s at one corner (``model --corner ff``: 41 s), most of it the drift deck's trim. In the sign-off run of the spec rows on this netlist (``signoff run signoff/lpf.toml --only spec``) the rows took 36.5 minutes of wall time on 8 cores: the trim and drift benches in the first 15 minutes, the 150 offset samples in the next 10, and the start-up and shaper benches last. This is over the 30-minute aim; it was run before the search's start above and before the generator's own start-up transient left the shaper bench (``make shaper`` runs it). With both, ``.ci/run`` on a clean clone took 31.6 minutes (1898 s and 209 CPU minutes; the filter's spec rows 1584 s, its planted faults 266 s), the model bench's block decks still stepping gmin at the cold and fast corners (``doc/failures.rst``, Model seeds from the trim's conditions), which was fixed after it.
+The stability bench measures the tuning block's loops at both ends of the temperature range, seeded at each, and ``stability --corner ss`` takes 80 s. The start-up bench runs three ramps of 2.5 ms with steps of at most 2 us and six operating points for the code span, about 5.5 minutes at one corner. Steps of 5 us took 4.4 minutes at sf with the same settling times within 0.4 us, but stopped at ss, -40 C with the time step too small at the shaping core's pnp as it turned on, so the 2 us steps stay. The model bench takes about 40 s at one corner (``model --corner ff``: 41 s), most of it the drift deck's trim. In the sign-off run of the spec rows on this netlist (``signoff run signoff/lpf.toml --only spec``) the rows took 36.5 minutes of wall time on 8 cores: the trim and drift benches in the first 15 minutes, the 150 offset samples in the next 10, and the start-up and shaper benches last. This is over the 30-minute aim; it was run before the search's start above and before the generator's own start-up transient left the shaper bench (``make shaper`` runs it). With both, ``.ci/run`` on a clean clone took 31.6 minutes (1898 s and 209 CPU minutes; the filter's spec rows 1584 s, its planted faults 266 s), the model bench's block decks still stepping gmin at the cold and fast corners (``doc/failures.rst``, Model seeds from the trim's conditions), which was fixed after it. On a clean clone of commit 302c703, with that fix, ``.ci/run`` took 28.9 minutes (1727 s for ``make test`` and 198 CPU minutes; the filter's spec rows 1540 s, its planted faults 142 s), within the aim.
 
 Crossings
 ---------

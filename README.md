@@ -48,7 +48,7 @@ Every figure below is from the sign-off run of the rows on this netlist (`signof
 | cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | open: the cell-pair bench holds the stack current flat (signoff/pending) |
 | area.macro_mm2 (goal) | reported | 1.063 mm2 | | | printed by `make area`; the goals check cannot read it |
 
-That run took 36.5 minutes of wall time on 8 cores. With the trim search starting from each corner's nominal code and the shaping generator's own start-up transient out of CI, `.ci/run` on a clean clone of commit 1c1a3e3 took 31.6 minutes (1898 s, 209 CPU minutes), the filter's spec rows 26.4 of them and its planted faults 4.4; the model bench's seeds were changed after it to bring the run under the 30-minute aim (design notes, section Bench run time). `.ci/run` runs every check of both configurations without `--release`, where every failing item stands in `signoff/pending`, so both configurations end in SIGNOFF OPEN. No release was cut from this netlist.
+That run took 36.5 minutes of wall time on 8 cores. With the trim search starting from each corner's nominal code and the shaping generator's own start-up transient out of CI, `.ci/run` on a clean clone of commit 1c1a3e3 took 31.6 minutes (1898 s, 209 CPU minutes), the filter's spec rows 26.4 of them and its planted faults 4.4; the model bench's seeds were changed after it. On a clean clone of commit 302c703, `.ci/run` then took 28.9 minutes (1727 s for `make test`, 198 CPU minutes), the filter's spec rows 1540 s and its planted faults 142 s, with both configurations at SIGNOFF OPEN (design notes, section Bench run time). `.ci/run` runs every check of both configurations without `--release`, where every failing item stands in `signoff/pending`, so both configurations end in SIGNOFF OPEN. No release was cut from this netlist.
 
 The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. It is drawn mirror-symmetric and not yet common-centroid (signoff/pending). Every planted fault is caught: a bias pull drawn 1 um long (idd), the second integrator's capacitors drawn 436.1 um long instead of 476.1 um (model), the trim procedure's distance taken in linear gain (its own test) and the core's triode gates drawn on their drains (LVS). The Python model (`pearl_trim.model`) agrees with the transistors' trimmed corner within 1 percent at every corner. The design's levels, budgets and model are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
 
