@@ -41,10 +41,13 @@ let dac_ua = dac * 1e6
 echo "dac_ua = $&dac_ua"
 
 * shaping generator: its core current, the sink on the offset line and the source into the units' line
-* (ten equal devices), and the offset device's own current, which shows alpha where the total does not
+* (all ten devices), and the offset device's own current, which shows alpha where the total does not
 let ip_na = @n.xdut.xbody.xshape.xbody.xm2.xm1.nsg13_hv_nmos[ids] * 1e9
 let iso_na = @n.xdut.xbody.xshape.xbody.xmko.nsg13_hv_nmos[ids] * 1e9
-let isu_na = 10 * @n.xdut.xbody.xshape.xbody.xmua.nsg13_hv_pmos[ids] * 1e9
+let isu_na = 0
+foreach unit a b c d e f g h i j
+  let isu_na = isu_na + @n.xdut.xbody.xshape.xbody.xmu{$unit}.nsg13_hv_pmos[ids] * 1e9
+end
 let offset_ua = @n.xdut.xbody.xtune.xmi0.nsg13_hv_pmos[ids] * 1e6
 echo "ip_na = $&ip_na"
 echo "iso_na = $&iso_na"

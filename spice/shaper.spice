@@ -42,7 +42,7 @@ cw9 n9 vss 20f
 * ngx and ngy are the nmos gate line on either side of its loop break, joined in shaper
 .subckt shaperbody ISO ISU PB NGX NGY VDD VSS
 
-* ptat core, q2 eight units of q1
+* ptat core, q2 eight units of q1 for 54 mV of dvbe at 27 c
 xq1 VSS VSS e1 pnpMPA
 xq2a VSS VSS e2 pnpMPA
 xq2b VSS VSS e2 pnpMPA
@@ -53,7 +53,7 @@ xq2f VSS VSS e2 pnpMPA
 xq2g VSS VSS e2 pnpMPA
 xq2h VSS VSS e2 pnpMPA
 
-* r2, eight units
+* r2, eight units: ip about 130 nA at 27 c, each side well above the 25 nA start-up feed
 xr2a r2 r2n1 VSS rppd w=0.5u l=100u
 xr2b r2n1 r2n2 VSS rppd w=0.5u l=100u
 xr2c r2n2 r2n3 VSS rppd w=0.5u l=100u
@@ -68,6 +68,7 @@ xr2h r2n7 e2 VSS rppd w=0.5u l=100u
 * without a solution from zero at -40 C
 xm1 NGX NGX e1 VSS shapern w=30u
 xm2 pg NGY r2 VSS shapern w=30u
+* pmos mirror 4/40, long so that its offset adds little to t0
 xmp1 NGX pg VDD VDD shaperp w=4u
 xmp2 pg pg VDD VDD shaperp w=4u
 
