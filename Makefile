@@ -27,6 +27,7 @@ signoff: setup layout
 	@cat signoff/pending
 	@status=0; \
 	signoff run signoff/rarray.toml || status=1; \
+	signoff run signoff/ota1.toml || status=1; \
 	signoff run signoff/lpf.toml || status=1; \
 	exit $$status
 
@@ -47,21 +48,25 @@ records: setup layout
 
 # seeds for every bench's operating point, on the core's schematic and on its extraction
 nodeset: setup layout
-	signoff extract signoff/lpf.toml rarray --to build/extracted
-	$(PYTHON) benches/nodeset.py build/extracted/rarray.spice
+	signoff extract signoff/lpf.toml rarray ota1 --to build/extracted
+	$(PYTHON) benches/nodeset.py build/extracted/rarray.spice build/extracted/ota1.spice
 
 pwell: setup
 	layout/check.sh pwell_nmos
 
-# the resistor-cell core, then its drc, lvs and own rule measures
+# the drawn blocks (the resistor-cell core with its wells' junctions, and the first integrator's ota),
+# then their drc, lvs and own rule measures
 layout: setup
 	$(LAYOUT_PYTHON) layout/rarray.py build/layout/rarray.gds
+	$(LAYOUT_PYTHON) layout/ota1.py build/layout/ota1.gds
 
 layout-check: setup
 	layout/check.sh rarray spice/rarray.spice
+	layout/check.sh ota1 spice/ota1.spice
 
 layout-picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py build/layout/rarray.gds doc/rarray_layout.png
+	$(LAYOUT_PYTHON) layout/picture.py build/layout/ota1.gds doc/ota1_layout.png
 
 # each ota alone with model loads, loop and dc benches at the five corners
 ota: setup

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from command import ROOT, BenchError, run  # noqa: E402
 
-LAYOUT = ROOT / "build" / "layout" / "rarray.gds"
-DRAWN = "rarray"
+# the drawn blocks, each placed once under the top
+DRAWN = {name: ROOT / "build" / "layout" / f"{name}.gds" for name in ("rarray", "ota1")}
 TOP = "lpf"
 NETLISTS = [ROOT / "spice" / f"{name}.spice" for name in ("lpf", "ota1", "ota", "tune", "bias", "shaper")]
 
@@ -197,7 +197,7 @@ def resolve(parameters, context, where):
     return resolved
 
 
-def devices(subcircuits, top, drawn=(DRAWN,)):
+def devices(subcircuits, top, drawn=tuple(DRAWN)):
     """Every device under top, each with the number of times it is placed; drawn subcircuits are left out."""
     drawn = {name.lower() for name in drawn}
     if top.lower() not in subcircuits:
@@ -268,16 +268,19 @@ def core_size(layout, cell):
 
 
 def main():
-    width, height = core_size(LAYOUT, DRAWN)
+    sizes = {name: core_size(layout, name) for name, layout in DRAWN.items()}
     found = devices(read_subcircuits(NETLISTS), TOP)
     if not found:
         raise BenchError(f"no device found under {TOP}")
 
-    drawn = width * height
+    drawn = sum(width * height for width, height in sizes.values())
     gates = total(found, {"mos", "resistor", "bipolar"})
     estimated = DRAWN_PER_DEVICE * gates + mim_drawn(found)
-    print(f"the core {DRAWN} ({width:.2f} um by {height:.2f} um) is drawn, and the OTAs, tuning block, shaping "
-          f"generator, bias and capacitors are estimated from their schematics")
+    blocks = ", ".join(f"{name} ({width:.2f} um by {height:.2f} um)" for name, (width, height) in sizes.items())
+    print(f"drawn: {blocks}. The second integrator's OTA, the tuning block, the shaping generator, the bias "
+          f"and the integrating capacitors are estimated from their schematics.")
+    for name, (width, height) in sizes.items():
+        print(f"{name}_mm2 = {width * height * 1e-6:.6f}")
     print(f"drawn_mm2 = {drawn * 1e-6:.6f}")
     print(f"devices_mm2 = {gates * 1e-6:.6f}")
     print(f"mim_mm2 = {total(found, {'mim'}) * 1e-6:.6f}")

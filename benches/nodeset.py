@@ -24,7 +24,8 @@ The 27 C points are solved from zero, and every other point of a process corner 
 from its 27 C solution. Given the drawn core's extracted netlist (make nodeset passes
 build/extracted/rarray.spice from signoff extract), every point is also solved with that
 netlist in place of the core's schematic, for the extracted core's own node names; without
-them Newton still fails from the schematic's seed. Every value is a plain number, because
+them Newton still fails from the schematic's seed. The drawn OTA1's extraction
+(build/extracted/ota1.spice), given after the core's, joins the core's in those runs. Every value is a plain number, because
 ngspice takes a nodeset expression on a node that the netlist lacks for a syntax error, while
 it skips a plain one with a warning. A nodeset only seeds the solution, so a stale file slows
 the benches down and changes no result.
@@ -118,9 +119,8 @@ def deck(kit, process, conditions, extracted, seeds):
         f".temp {conditions['temp']}",
         f".param vdd={conditions['vdd']} amp=0 freq=2k",
     ]
-    if extracted:
-        # the first definition of a subcircuit stands, so this core replaces the schematic's
-        lines.append(f".include {extracted}")
+    # the first definition of a subcircuit stands, so these blocks replace their schematics
+    lines += [f".include {path}" for path in extracted or []]
     lines += [
         f".include {BENCHES / 'fixture.inc'}",
         "xdut inp inn outp outn vcm iref trim0 trim1 trim2 trim3 trim4 vdd 0 lpf",
@@ -242,11 +242,12 @@ def by_conditions(selectors, blocks):
 
 
 def main():
-    if len(sys.argv) > 2:
-        sys.exit("usage: nodeset.py [EXTRACTED_RARRAY_SPICE]")
-    extracted = Path(sys.argv[1]).resolve() if len(sys.argv) == 2 else None
-    if extracted and not extracted.is_file():
-        sys.exit(f"nodeset: no extracted netlist {extracted}")
+    if any(name.startswith("-") for name in sys.argv[1:]):
+        sys.exit("usage: nodeset.py [EXTRACTED_SPICE ...]")
+    extracted = [Path(name).resolve() for name in sys.argv[1:]] or None
+    for path in extracted or []:
+        if not path.is_file():
+            sys.exit(f"nodeset: no extracted netlist {path}")
     kit = kit_root()
     selectors = corner_selectors(kit)
     passives = corner_passives()
@@ -289,7 +290,8 @@ def main():
         "* 3.3 V for the trim search and at -40 and 85 C at 3.0 and 3.6 V and the corner's own supply for the",
         "* rest, picked by the kit's",
         f"* {SELECTOR}, the supply and nodeset_temp; the trim DAC's nodes follow trim_b0 to trim_b4. "
-        + (f"The extracted core's nodes come from {extracted.name}." if extracted else "No extracted core was given."),
+        + (f"The extracted blocks' nodes come from {', '.join(path.name for path in extracted)}." if extracted
+           else "No extracted block was given."),
         "* It only seeds Newton, so regenerate it (make nodeset) after a netlist or layout change",
         f".param nodeset_point={{!nodeset_trim && ({any_point})}}",
         ".if (nodeset_point)",

@@ -29,7 +29,7 @@ done
 "$PYTHON_EXE" -c "import gdstk" 2>/dev/null || fail "gdstk is not installed for $PYTHON_EXE"
 
 mkdir -p "$work" && cd "$work" || fail "cannot enter $work"
-rm -rf "drc_main_$cell" "drc_full_$cell" "$cell.gds" "$cell.ext" "$cell.ext.spice" "$cell.lvs.spice" "lvs_$cell.out" ./*"_$cell.log"
+rm -rf "drc_main_$cell" "drc_full_$cell" "drc_antenna_$cell" "$cell.gds" "$cell.ext" "$cell.ext.spice" "$cell.lvs.spice" "lvs_$cell.out" ./*"_$cell.log"
 
 # layout
 "$PYTHON_EXE" "$here/$cell.py" "$work/$cell.gds" >"layout_$cell.log" 2>&1 \
@@ -59,6 +59,8 @@ run_drc() {
 main_errors=$(run_drc drc_main --disable_extra_rules) || exit 1
 full_errors=$(run_drc drc_full) || exit 1
 echo "drc errors: $main_errors (main rule set), $full_errors (with extra rules)"
+antenna_errors=$(run_drc drc_antenna --antenna_only) || exit 1
+echo "antenna errors: $antenna_errors"
 
 # the project's own latch-up and wide-metal measures
 "$PYTHON_EXE" "$here/rules.py" "$cell.gds" "$cell"
@@ -102,5 +104,5 @@ if [[ $verdict != *"Circuits match uniquely"* ]] || grep -q 'Property errors wer
     grep -q 'Property errors were found' "lvs_$cell.out" && echo "lvs: property errors, see $work/lvs_$cell.out"
     status=1
 fi
-[[ $main_errors == 0 && $full_errors == 0 && $rules_status == 0 ]] || status=1
+[[ $main_errors == 0 && $full_errors == 0 && $antenna_errors == 0 && $rules_status == 0 ]] || status=1
 exit $status

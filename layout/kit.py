@@ -54,3 +54,17 @@ def contact_boxes(x1, y1, x2, y2):
         else:
             boxes.append((middle, along, middle + CONTACT, along + CONTACT))
     return boxes
+
+
+NSD = (7, 0)
+SALBLOCK = (28, 0)
+MIM = (36, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+EXTBLOCK = (111, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+POLYRES = (128, 0)
+VMIM = (129, 0)

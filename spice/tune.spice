@@ -90,22 +90,22 @@ xu4p d4 PBU VDD dacunit
 xs4 TRIM4 d4 VG VDD VSS dacswitch
 
 * summing level: rhigh divider at 5/14 of vdd
-* fourteen equal 200-square segments, so only their ratio sets va, and 3.8 MOhm draws 0.87 uA at 3.3 V
-xra1 VDD ra1 VSS rhigh w=0.5u l=100u
-xra2 ra1 ra2 VSS rhigh w=0.5u l=100u
-xra3 ra2 ra3 VSS rhigh w=0.5u l=100u
-xra4 ra3 ra4 VSS rhigh w=0.5u l=100u
-xra5 ra4 ra5 VSS rhigh w=0.5u l=100u
-xra6 ra5 ra6 VSS rhigh w=0.5u l=100u
-xra7 ra6 ra7 VSS rhigh w=0.5u l=100u
-xra8 ra7 ra8 VSS rhigh w=0.5u l=100u
-xra9 ra8 va VSS rhigh w=0.5u l=100u
-xrb1 va rb1 VSS rhigh w=0.5u l=100u
-xrb2 rb1 rb2 VSS rhigh w=0.5u l=100u
-xrb3 rb2 rb3 VSS rhigh w=0.5u l=100u
-xrb4 rb3 rb4 VSS rhigh w=0.5u l=100u
-xrb5 rb4 VSS VSS rhigh w=0.5u l=100u
-* 0.6 pF with the tap's 0.87 MOhm puts a pole near 300 kHz
+* fourteen equal 600-square segments, so only their ratio sets va, and 11.4 MOhm draws 0.29 uA at 3.3 V
+xra1 VDD ra1 VSS rhigh w=0.5u l=300u
+xra2 ra1 ra2 VSS rhigh w=0.5u l=300u
+xra3 ra2 ra3 VSS rhigh w=0.5u l=300u
+xra4 ra3 ra4 VSS rhigh w=0.5u l=300u
+xra5 ra4 ra5 VSS rhigh w=0.5u l=300u
+xra6 ra5 ra6 VSS rhigh w=0.5u l=300u
+xra7 ra6 ra7 VSS rhigh w=0.5u l=300u
+xra8 ra7 ra8 VSS rhigh w=0.5u l=300u
+xra9 ra8 va VSS rhigh w=0.5u l=300u
+xrb1 va rb1 VSS rhigh w=0.5u l=300u
+xrb2 rb1 rb2 VSS rhigh w=0.5u l=300u
+xrb3 rb2 rb3 VSS rhigh w=0.5u l=300u
+xrb4 rb3 rb4 VSS rhigh w=0.5u l=300u
+xrb5 rb4 VSS VSS rhigh w=0.5u l=300u
+* 0.6 pF with the tap's 2.6 MOhm puts a pole near 100 kHz
 xca va VSS cap_cmim w=20u l=20u
 
 * flipped voltage follower: mf holds its current, ms sinks the stack and replica currents
