@@ -54,7 +54,7 @@ nodeset: setup layout
 pwell: setup
 	layout/check.sh pwell_nmos
 
-# the drawn blocks (the resistor-cell core with its wells' junctions, and the first integrator's ota),
+# the drawn blocks (the resistor-cell core and the first integrator's ota),
 # then their drc, lvs and own rule measures
 layout: setup
 	$(LAYOUT_PYTHON) layout/rarray.py build/layout/rarray.gds

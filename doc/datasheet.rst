@@ -5,7 +5,7 @@ pearl-trim is an anti-alias low-pass hard macro for the ECG and PPG channels of 
 
 Trim corrects only the corner. The output offset is untrimmed.
 
-Every figure below names the run that made it and says whether it comes from the extracted layout (the resistor-cell core ``rarray`` as its extracted netlist, the other blocks as schematics with estimated wire loads), from the schematic alone or from the Python model. "Sign-off run" means ``signoff run signoff/lpf.toml`` at the five locked corners, as ``.ci/run`` runs it.
+Every figure below names the run that made it and says whether it comes from the extracted layout (the resistor-cell core ``rarray`` and the first integrator's OTA ``ota1`` as their extracted netlists, the other blocks as schematics with estimated wire loads), from the schematic alone or from the Python model. "Sign-off run" means ``signoff run signoff/lpf.toml`` at the five locked corners, as ``.ci/run`` runs it.
 
 Pins
 ----
@@ -41,7 +41,7 @@ trim pins                              driven to VSS or VDD, static
 Characteristics
 ---------------
 
-The table gives each row of the specification at its worst corner in the sign-off run, with the drawn core extracted, and the room left to its limit. The corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives wcs), ff (85 C, 3.6 V, passives bcs), sf (-40 C, 3.0 V, passives bcs) and fs (85 C, 3.0 V, passives wcs). Rows marked with a temperature or supply also run at both ends of that range at every corner. The code is always the one that the production trim picks at 27 C and 3.3 V.
+The table gives each row of the specification at its worst corner in the sign-off run, with the drawn core and OTA1 extracted, and the room left to its limit. The corners are tt (27 C, 3.3 V), ss (-40 C, 3.0 V, passives wcs), ff (85 C, 3.6 V, passives bcs), sf (-40 C, 3.0 V, passives bcs) and fs (85 C, 3.0 V, passives wcs). Rows marked with a temperature or supply also run at both ends of that range at every corner. The code is always the one that the production trim picks at 27 C and 3.3 V.
 
 ===================================================  ====================  ===================  =================================  ===========  ==============
 characteristic                                       limit                 worst                where                              room         source
@@ -184,6 +184,8 @@ The model also gives THD against amplitude and frequency, the corner against cod
 Area
 ----
 
-The macro takes about 1.06 mm2 (``make area``). The resistor-cell core is drawn and measures 291.3 um by 312.2 um (0.091 mm2). The rest is an estimate from the schematics: the MIM capacitors (integrating, Miller and the tuning block's) take 0.778 mm2 of plate and 0.793 mm2 with their edges, and the OTAs, tuning block, shaping generator and bias 0.060 mm2 of device area, counted at three times that when drawn. The drawn core is in ``doc/rarray_layout.png``.
+The macro takes about 1.06 mm2 (``make area``). Two blocks are drawn: the resistor-cell core measures 291.3 um by 312.2 um (0.091 mm2) and OTA1 361.8 um by 352.5 um (0.128 mm2), its Miller capacitors included. The rest is an estimate from the schematics: the integrating capacitors and the tuning block's take 0.725 mm2 of plate, and the second OTA, tuning block, shaping generator and bias 0.033 mm2 of device area, counted at three times that when drawn. The drawn blocks are in ``doc/rarray_layout.png`` and ``doc/ota1_layout.png``.
 
 .. image:: rarray_layout.png
+
+.. image:: ota1_layout.png

@@ -76,23 +76,119 @@ VSREF       65.34 um  141.04 um
 Checks
 ~~~~~~
 
-``make layout-check`` (``layout/check.sh rarray spice/rarray.spice``) runs the kit's KLayout deck with and without its extra rules, ``layout/rules.py``, Magic extraction and netgen. netgen does not drop shorted dummies, so the script leaves out every extracted device whose drain, gate and source share one net before it compares, as the sign-off's own comparison does. The last run gave no DRC error in either rule set, 874 extracted devices of which 196 are dummies, and "Circuits match uniquely" with no property error. ``signoff run signoff/rarray.toml --only drc,lvs,pex`` passes all three groups, and ``--only faults`` catches the planted fault in ``tests/faults/triode_gate_on_drain.patch`` in LVS.
+``make layout-check`` (``layout/check.sh CELL SCHEMATIC`` for rarray and ota1) runs the kit's KLayout deck with and without its extra rules, the kit's antenna deck, ``layout/rules.py``, Magic extraction and netgen. netgen does not drop shorted dummies, so the script leaves out every extracted device whose drain, gate and source share one net before it compares, as the sign-off's own comparison does. The last run on the core gave no DRC error in either rule set, no antenna error, 874 extracted devices of which 196 are dummies, and "Circuits match uniquely" with no property error, and ``layout/rules.py`` failed it on the matching measures below (exit 1), as the mirror-symmetric core must. ``signoff run signoff/rarray.toml --only drc,lvs,pex`` passes all three groups, and ``--only faults`` catches the planted fault in ``tests/faults/triode_gate_on_drain.patch`` in LVS.
 
-``layout/rules.py GDS CELL`` measures two of the kit's rules itself. For LU.b it gives the largest distance from any point of n+ active outside n-well to the nearest p+ tap outside n-well, found by growing the taps with a 64-sided polygon inside a circle and bisecting the reach. For the wide-metal rules it gives the smallest space beside a line wider than the rule's width over a run above the rule's run, and prints ``inf`` where no such space lies within the larger of twice the bound and the bound plus 2 um. It exits with 1 on a violation and with 2 on a missing file, an unreadable GDS or a missing cell. The kit's KLayout deck, run on two 0.5 um Metal2 lines 0.22 um apart over 5 um and on two 0.5 um Metal1 lines 0.2 um apart, reports neither M2.e nor M1.e, most likely because its check measures a layer against its own wide part with shielding on, as the first ``layout/rules.py`` did. It does report a wide and a narrow Metal2 line 0.22 um apart. ``layout/rules.py`` reports all three, and its tests hold the first two. The deck's LU.b flags only an n+ area that no grown tap touches at all, so on a 60 um n+ strip with one tap at its end it reports nothing, where ``layout/rules.py`` gives 61 um.
+``layout/rules.py GDS CELL`` measures two of the kit's rules itself. For LU.b it gives the largest distance from any point of n+ active outside n-well to the nearest p+ tap outside n-well, found by growing the taps with a 64-sided polygon inside a circle and bisecting the reach. For the wide-metal rules it gives the smallest space beside a line wider than the rule's width over a run above the rule's run, and prints ``inf`` where no such space lies within the larger of twice the bound and the bound plus 2 um. It exits with 1 on a violation and with 2 on a missing file, an unreadable GDS, a missing cell, a missing label or a matched group with no device. The kit's KLayout deck, run on two 0.5 um Metal2 lines 0.22 um apart over 5 um and on two 0.5 um Metal1 lines 0.2 um apart, reports neither M2.e nor M1.e, most likely because its check measures a layer against its own wide part with shielding on, as the first ``layout/rules.py`` did. It does report a wide and a narrow Metal2 line 0.22 um apart. ``layout/rules.py`` reports all three, and its tests hold the first two. The deck's LU.b flags only an n+ area that no grown tap touches at all, so on a 60 um n+ strip with one tap at its end it reports nothing, where ``layout/rules.py`` gives 61 um.
 
-==========================  ================  ==========
-rule                        bound             rarray
-==========================  ================  ==========
-LU.b, reach to a tie        at most 20 um     10.80 um
-M1.e                        at least 0.22 um  0.40 um
-M3.e                        at least 0.24 um  0.70 um
-M1.f, M2 to M5, TM2.bR      as the rule       inf
-==========================  ================  ==========
+==========================  ================  ==========  ==========
+rule                        bound             rarray      ota1
+==========================  ================  ==========  ==========
+LU.b, reach to a tie        at most 20 um     10.80 um    7.67 um
+M1.e                        at least 0.22 um  0.40 um     0.29 um
+M3.e                        at least 0.24 um  0.70 um     0.70 um
+M4.e                        at least 0.24 um  inf         2.13 um
+M1.f, M2, M5, TM2.bR        as the rule       inf         inf
+==========================  ================  ==========  ==========
+
+Common-centroid redraw
+~~~~~~~~~~~~~~~~~~~~~~
+
+A common-centroid core was drawn and checked, and it is not the one in use, because it takes the noise row past its limit. Its script and schematic are in commit ea5ca3b (``layout/rarray.py``, ``spice/rarray.spice``). Every cell and stack device was two strips of 1.9 um in parallel (``lrdev`` as two ``lrhalf`` strings), one on each side of the core's centre line, in one row of nineteen isolated p-wells ordered P, N, N, P along each side, with the VSREF well (replica cell and lower stack) across the centre line and the VCM well beside it. The sinks lay in two rows of eleven slots, S1P and S1N on the two sides of the same distances with signed sums of zero, S2P and S2N crossing between the rows, and the master in the upper row's middle. Every track pair had a VSS shield on each side, every pin label sat at the centre line, a 1.2 um p+ ring at VSS ran around the core, and the script wrote the wells' junctions into ``build/layout/rarray_wells.spice`` for ``spice/lpf.spice``. It measured 569.24 um by 266.71 um (0.152 mm2), gave no DRC or antenna error, matched in netgen and in the sign-off's LVS, and every matching measure below read 0.000.
+
+In the kit's model two 1.9 um strings are not one 3.8 um string. A diode-connected device needs 16 to 19 mV more VGS at 1 uA and the triode resistance is 4 to 5 percent higher. The replica cell, one 1.9 um strip, became exactly half of a cell, where it had carried 2.7 percent less than half of a 3.8 um cell, and the sinks, master and load pulls follow it. The interleaved wells also roughly doubled each summing node's well junction (S1 from 4.28 to 8.21 pF at 0.35 V against 3.3 V, S2 from 2.29 to 5.42 pF, at tt). In the sign-off run of its commit, stopped after the offset, stability and supply rows, it gave:
+
+=====================================  ======================  ====================  ==================
+row                                    mirror-symmetric core   common-centroid core  limit
+=====================================  ======================  ====================  ==================
+noise, ss, 85 C, cap bcs               39.66 uVrms             40.97 uVrms           at most 40 uVrms
+offset sigma, worst corner             3.54 mV (sf)            2.72 mV (ss)          at most 8 mV
+supply current, tt                     59.16 uA                60.21 uA, 59.72 uA    at most 60 uA
+pm_dm_int2, worst corner               58.3 deg (ff)           56.1 deg (ff)         at least 55 deg
+VG room, ss, 85 C, 3.0 V               0.029 V                 0.020 V               at least 0 V
+drift, ff, -40 C, 3.6 V                2.505 kHz               2.526 kHz             at most 2.60 kHz
+=====================================  ======================  ====================  ==================
+
+The supply current's second figure is with the summing level's divider at 11.4 MOhm (section Supply current at tt), which the present netlist keeps. The offset figures are population sigmas of the 30 samples of each corner. Neither the extracted OTA1 (40.978 uVrms with OTA1 as its schematic) nor the divider (40.968 uVrms with the 3.8 MOhm divider) moves the noise, so the core's strips and wells raised it. Three ways of bringing it back were run at ss, 85 C on the core's schematic (``noise --corner ss --at temp=85 --schematic``):
+
+============================================  ===========  ==================================================================
+change to the sink degeneration               noise        what else moved
+============================================  ===========  ==================================================================
+none (twelve 4/10 fingers)                    40.98 uVrms
+fifteen 4/10 fingers                          39.90 uVrms  cap wcs trims to code 31 at -3.23 dB
+eighteen 4/10 fingers                         38.62 uVrms  cap wcs trims to code 31 at -3.48 dB, THD at sf, -40 C -46.45 dB
+twenty-four 8/10 fingers (same R, 4x area)    40.77 uVrms
+============================================  ===========  ==================================================================
+
+The degeneration's noise is mostly thermal, so only more resistance lowers it, and more resistance raises the summing level, which takes the cells' drive and pushes the slow corner with cap wcs off the end of the trim range (at -3.23 dB the corner sits about 2.5 percent low, at the edge of the trim row). The next layout therefore keeps the 3.8 um strip of every cell device and places the diode and triode devices of each side mirrored about the centre line (P diode at -x1, N diode at -x2, N triode at +x2, P triode at +x1), so each side's pair shares the core's centroid without a change of device, and draws the sinks and tracks as above.
+
+Matching measures
+~~~~~~~~~~~~~~~~~
+
+``layout/rules.py`` also extracts the MOS devices from the drawn gates with KLayout's netlist extractor (gate is poly over active, poly under SalBlock or EXTBlock is resistor body and is cut), names nets from the top cell's labels, joins series fingers into chains through unlabelled nets that touch exactly two devices, and leaves out shorted dummies. Each finger counts at the centre of its gate, weighted by its gate area. For rarray it prints the distance between each cell's P and N centroids, the distances of the replica stack and of the replica cell from the centroid of all cell devices, each summing node's sink units against the master (signed centroid, sum of distances and sum of squared distances, with each sink unit placed by its gates on NSG), and each summing node's track resistance: on the Metal3 track under the node's pin label, the sheet resistance (0.088 ohm per square, the kit's typical Metal3) times the squares from the pin to each via whose Metal2 reaches into an isolated p-well, averaged over those vias. For ota1 it prints the distance between the input pair's centroids, and those of the loads, the CMFB pair and the CMFB diodes. Its tests draw small cells with known answers for each measure.
+
+The bounds follow from what a gradient costs at the output. A centroid offset d under a threshold gradient g gives a VT difference of g d; at 1 mV/mm, 0.5 um gives 0.5 uV, against 3 mV of cell share in the offset budget, so the bound is set where drawing tolerance, not matching, limits it. A P/N track resistance difference of 0.5 ohm at the cells' 10 uA moves a summing node by 5 uV, about 50 uV at the output (OTA1's offset gain near 10), against the 8 mV sigma of the offset row. The sink bounds scale with the number of units: 0.5 um of summed distance and 50 um2 of summed squared distance a unit, about 0.1 percent of the squared distance of a unit 200 um from the master.
+
+=====================================================  ==========  =====================  ====================
+measure                                                bound       mirror-symmetric core  common-centroid core
+=====================================================  ==========  =====================  ====================
+cell P against N centroid (r1, rq, r3, r2)             0.5 um      137.0 to 257.0 um      0.000 um
+replica stack, replica cell against the cells          0.5 um      4.71, 17.64 um         0.000, 0.000 um
+sink S1P against S1N, sum of distances                 3.0 um      75.60 um               0.000 um
+sink S1P against S1N, sum of squared distances         300 um2     7873 um2               0.000 um2
+sink S2P against S2N, sum of distances                 1.0 um      25.20 um               0.000 um
+sink S2P against S2N, sum of squared distances         100 um2     3471 um2               0.000 um2
+track resistance, S1P against S1N                      0.5 ohm     33.09 ohm              0.000 ohm
+track resistance, S2P against S2N                      0.5 ohm     35.30 ohm              0.000 ohm
+ota1 input pair, loads, CMFB pair, CMFB diodes         0.5 um      (not drawn)            0.000 um
+=====================================================  ==========  =====================  ====================
+
+The present mirror-symmetric core fails every rarray bound, so ``layout/check.sh rarray`` exits with 1 until the core is redrawn (``signoff/pending``). In the common-centroid redraw both track resistances were equal within each pair, and their common part (23.25 ohm for S1, 42.13 ohm for S2) moves both summing nodes together.
 
 Extraction
 ~~~~~~~~~~
 
-``signoff extract signoff/rarray.toml rarray`` writes ``build/extracted/rarray.spice``, with 4990 fF of wiring capacitance. At least 2.9 pF of it is the drawn devices' own gate area (34,110 um2 at 87.4 aF/um2), because the kit's Magic technology lists the transistor types under ``allpoly`` in its poly-to-substrate capacitance. The extracted netlist therefore carries each gate's capacitance to its body twice, once in the device model and once as a wire capacitor (about 70 fF for each cell device). The wells' junctions to VDD and the substrate are not in the netlist at all.
+``signoff extract signoff/lpf.toml rarray ota1`` writes ``build/extracted/rarray.spice`` and ``build/extracted/ota1.spice``, with 4990 fF and 5752 fF of capacitance. Much of it is the drawn devices' own gate area at 87.4 aF/um2, because the kit's Magic technology lists the transistor types under ``allpoly`` in its poly-to-substrate capacitance. The extracted netlist therefore carries each gate's capacitance to its body twice, once in the device model and once as a wire capacitor: about 70 fF for each cell device, and 1.53 pF on each of OTA1's inputs to VDD from its 12,800 um2 input devices. The wells' junctions to VDD and the substrate are not in the netlist, so ``spice/lpf.spice`` adds them, typed from the drawn well sizes (``signoff/pending``).
+
+OTA1 layout
+-----------
+
+``layout/ota1.py`` draws OTA1 into ``build/layout/ota1.gds`` (``make layout``). It is mirrored about the input pair's vertical axis and measures 361.8 um by 352.5 um (0.128 mm2).
+
+===============  =====================================================================================
+part             placement
+===============  =====================================================================================
+input pair       a quad of eight rows of 64 fingers (10/5), xmp1 top left and bottom right, xmp2 top right
+                 and bottom left, one dummy on VDD at each row end, an ntap stripe between every two rows
+                 and an ntap ring at VDD around the quad
+Miller caps      above the quad, xcc1 left and xcc2 right, each six units of 81.5 by 54.335 um under one
+                 TopMetal1 plate on one Metal5 plate
+resistors        between the capacitors on the axis: both rhigh serpentines (ten stripes, joined at CMS)
+                 and both 150 um rppd zero resistors
+NMOS block       lower left in a p+ ring: xmn5 and xmn6 as D6 S D5 S D6, the loads in eight rows in the
+                 order 3a 4a 4b 3b 3c 4c 4d 3d, the CMFB diodes as 1ab 2ab 2cd 1cd
+PMOS block       lower middle in an ntap ring: xmp5 and xmp6 as D6 S D5 S D6 beside xmpl, the tail and
+                 bias in two rows of xmpt, xmpb, xmpt, and xmpc
+CMFB pair        lower right in its own n-well on ctail, in the order 1a 2a 2b 1b
+channel          seventeen Metal3 tracks under the quad, where every port is labelled on Metal3 pin
+===============  =====================================================================================
+
+One MIM plate may hold at most 5625 um2 (MIM.g of the extra rules), so each 163 by 163 um capacitor is drawn as six units, 26,569.8 um2 in all. The schematic keeps one device, which LVS matches to the six in parallel, and the extracted netlist simulates the six with about 39 fF more edge capacitance each. The rhigh sense resistors are drawn as ten 67 um stripes with nine bends, which the kit's model gives as l=676.1u without bends, and the schematic gives them that length, because netgen compares l alone. The schematic's junction areas are the drawn ones, and its estimated wire loads are gone, because the filter simulates the extraction and LVS takes no ideal element.
+
+``layout/check.sh ota1 spice/ota1.spice`` gives no DRC error in the main and extra rule decks, no antenna error, 682 extracted devices of which 16 are dummies, and "Circuits match uniquely" with no property error. ``signoff run signoff/ota1.toml`` checks DRC, LVS and the extraction, catches the planted fault ``tests/faults/ota1_pair_gate_slip.patch`` (one finger of each quad row with the other half's gate) in LVS, and holds the row ota1_pm.
+
+The row ota1_pm is measured by ``benches/ota1_loop.sp`` on the extracted OTA1 in its integrator, with the 170 pF integrating capacitors and their bottom plates, the cells as their conductances at rest and the output loads of the filter. It breaks the differential loop at the outputs and the common-mode loop between CMS and CMI with a double injection, at VSREF and VCM of 0.3 and 1.0 V, 0.45 and 1.3 V and 0.8 and 1.5 V, and prints the least of the six margins.
+
+======  ================  ================  ================  ================
+corner  schematic -40 C   schematic 85 C    extracted -40 C   extracted 85 C
+======  ================  ================  ================  ================
+tt      74.7 deg          65.2 deg          73.7 deg          64.8 deg
+ss      75.1 deg          72.0 deg          73.5 deg          71.5 deg
+ff      65.7 deg          58.3 deg          65.3 deg          58.0 deg
+sf      64.0 deg          57.3 deg          63.6 deg          56.9 deg
+fs      76.2 deg          73.1 deg          74.7 deg          72.4 deg
+======  ================  ================  ================  ================
+
+Runs: ``signoff sim signoff/ota1.toml loop --corner tt,ss,ff,sf,fs`` with ``--schematic`` on the schematic of that time (estimated wire loads), and without it on the extraction.
 
 Operating levels
 ----------------
@@ -396,7 +492,9 @@ bias: PMOS reference line                                  1.0 uA
 measured (``supply --corner tt``)                          58.2 uA
 =========================================================  =========
 
-The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan. The split is for the ten-finger cells. With thirteen fingers (section Linearity revision) the supply bench gives 57.3 uA, and each input pin takes 4.91 uA. OTA1's tail at 4 uA and its CMFB tail at 0.33 uA (section Noise, attempt four) add 1.1 uA to the first stages; the sign-off run then gave 57.89 uA at tt, at code 12. The two quarter lines (0.5 uA) and the shaping generator (0.40 uA) bring it to 59.16 uA at code 13 in the sign-off run of the present netlist, 0.84 uA under the limit.
+The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan. The split is for the ten-finger cells. With thirteen fingers (section Linearity revision) the supply bench gives 57.3 uA, and each input pin takes 4.91 uA. OTA1's tail at 4 uA and its CMFB tail at 0.33 uA (section Noise, attempt four) add 1.1 uA to the first stages; the sign-off run then gave 57.89 uA at tt, at code 12. The two quarter lines (0.5 uA) and the shaping generator (0.40 uA) bring it to 59.16 uA at code 13 in the sign-off run of the netlist before the common-centroid core, 0.84 uA under the limit.
+
+The common-centroid redraw (section Common-centroid redraw) raised it to 60.21 uA at code 13 (``supply --corner tt``, both drawn blocks extracted, and the same with ``--schematic``), where the mirror-symmetric core gives 59.16 uA at the same code on the schematics. Its replica cell carried 2.41 against 2.35 uA, because it was exactly half of a cell made of the same 1.9 um strips, and the sinks, the master and the load pulls follow it. The summing level's divider in the tuning block then went from 3.8 to 11.4 MOhm (fourteen rhigh segments of 600 squares), which saves 0.49 uA and moves the tap's pole with its 0.6 pF from about 300 to 100 kHz, and gave 59.72 uA with that core. The present netlist keeps the divider with the mirror-symmetric core (SUPPLY_NOW).
 
 Noise
 ~~~~~
@@ -686,15 +784,15 @@ Records
 
 THD at 0.8 Vpp differential and 500 Hz, model against transistors:
 
-======  =====================  ==========  ===========  ==========================  ==========  ===========
+======  ======================  ==========  ===========  ==========================  ==========  ===========
 corner  -40 C, corner's supply  model       transistors  corner's own conditions     model       transistors
-======  =====================  ==========  ===========  ==========================  ==========  ===========
-tt      3.3 V                  -47.01 dB   -46.85 dB    27 C, 3.3 V                 -53.58 dB   -53.66 dB
-ss      3.0 V                  -48.37 dB   -47.99 dB    -40 C, 3.0 V                -48.37 dB   -47.99 dB
-ff      3.6 V                  -44.23 dB   -44.20 dB    85 C, 3.6 V                 -55.07 dB   -55.42 dB
-sf      3.0 V                  -44.93 dB   -44.60 dB    -40 C, 3.0 V                -44.93 dB   -44.60 dB
-fs      3.0 V                  -47.20 dB   -46.88 dB    85 C, 3.0 V                 -60.65 dB   -61.03 dB
-======  =====================  ==========  ===========  ==========================  ==========  ===========
+======  ======================  ==========  ===========  ==========================  ==========  ===========
+tt      3.3 V                   -47.01 dB   -46.85 dB    27 C, 3.3 V                 -53.58 dB   -53.66 dB
+ss      3.0 V                   -48.37 dB   -47.99 dB    -40 C, 3.0 V                -48.37 dB   -47.99 dB
+ff      3.6 V                   -44.23 dB   -44.20 dB    85 C, 3.6 V                 -55.07 dB   -55.42 dB
+sf      3.0 V                   -44.93 dB   -44.60 dB    -40 C, 3.0 V                -44.93 dB   -44.60 dB
+fs      3.0 V                   -47.20 dB   -46.88 dB    85 C, 3.0 V                 -60.65 dB   -61.03 dB
+======  ======================  ==========  ===========  ==========================  ==========  ===========
 
 The transistors' figures are the thd bench's (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85`` from ``make plots``, the same values as the sign-off run at -40 and 85 C). The model follows them within 0.4 dB, so the distortion is the cells' own, and the OTAs add little to it at 500 Hz.
 

@@ -299,20 +299,20 @@ The release was read from a clean clone's sign-off run and from four separate re
      - The vg_room row's description says that it bounds the VG budget of the stack and the cells, not the DAC's accuracy, and the design notes record the corner's shift between 3.0 and 3.3 V at ss, -40 C (section VG against VDD - 0.1 V).
      - ``drift --corner ss --at temp=-40`` at 3.0 and 3.3 V: the offset device is 31 mV and a unit 61 mV short of saturation at 3.0 V, and both are saturated at 3.3 V; the corner is 1.974 against 2.142 kHz, about 3.2 percent of it from the DAC's loss. The drift row carries it (met).
    * - E5
-     - The core is mirror-symmetric, not common-centroid.
+     - The core is mirror-symmetric, not common-centroid: each cell's P and N devices sit 137 to 257 um apart, and the replica stack's levels sit off the centre.
      - high
-     - Not in this change. The core is redrawn common-centroid next, and the item stands in ``signoff/pending`` until then.
-     - none yet
+     - Open. ``layout/rules.py`` now measures the centroids from the drawn gates and fails above 0.5 um (design notes, section Matching measures). A common-centroid redraw with every device split into two 1.9 um strips met every measure and gave 2.72 mV of offset sigma, but raised the noise at ss, 85 C to 40.97 uVrms against the 40 uVrms limit, so it is not in use (section Common-centroid redraw). The next layout keeps the 3.8 um strips and mirrors each side's diode and triode devices about the centre.
+     - ``layout/check.sh rarray``: 137.0 to 257.0 um between P and N centroids, stack 4.71 um and replica cell 17.64 um off the cells' centroid (exit 1). The redraw (commit ea5ca3b): 0.000 um everywhere, ``noise`` 40.97 uVrms at ss, 85 C, cap bcs in its sign-off run.
    * - E6
      - Every summing-node pin sits at one end of its track, about 1 mV of output offset by hand.
      - medium
-     - Not in this change, with E5.
-     - none yet
+     - Open, with E5. ``layout/rules.py`` prints the track resistance from each summing-node pin to the vias that feed its wells and fails above a 0.5 ohm P/N difference. The redraw put every pin at the centre line with mirrored well feeds.
+     - ``layout/check.sh rarray``: S1P 0.68 against S1N 33.77 ohm, S2P 0.09 against S2N 35.39 ohm. The redraw: equal within each pair (23.253 and 42.134 ohm).
    * - E7
      - Sink order cancels only linear gradients, uneven track coupling, no substrate tie near the well row's top, hand-typed well junctions, no antenna check.
      - low
-     - Not in this change, with E5.
-     - none yet
+     - The antenna check is in ``layout/check.sh`` for every drawn block. The rest is open, with E5. The redraw had two sink rows with equal signed centroids, sums of distances and sums of squared distances for P and N, a VSS shield beside every track pair, a substrate-tie ring and a junction file written by the layout script.
+     - ``layout/check.sh``: no antenna error on rarray and ota1. ``layout/rules.py`` on the present core: S1P against S1N 75.60 um of summed distance and 7873 um2 of summed squared distance apart (exit 1). The redraw: 0.000.
    * - E8
      - The supply row reads only VDD, while each input pin draws about 4.9 uA from the driver.
      - low

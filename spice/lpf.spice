@@ -33,9 +33,14 @@ xota2 X2P X2N Y2P Y2N VCM CMS2 CMI2 IB2 IL2 VDD VSS ota
 xc2p S2P OUTN cap_cmim w=476.1u l=476.1u
 xc2n S2N OUTP cap_cmim w=476.1u l=476.1u
 
-* the drawn core's isolated p-wells against their buried layers and n-well rings at vdd, as
-* layout/rarray.py draws them; magic extracts no well junction, so they are added here
-.include ../build/layout/rarray_wells.spice
+* the drawn core's isolated p-wells against their buried layers and n-well rings at vdd, sized as drawn
+* magic extracts no well junction, so they are added here
+xwell1 S2P VDD dpwdnw w=30.74u l=141.04u
+xwell2 S1P VDD dpwdnw w=56.34u l=141.04u
+xwell3 VCM VDD dpwdnw w=30.74u l=141.04u
+xwell4 VSREF VDD dpwdnw w=65.34u l=141.04u
+xwell5 S1N VDD dpwdnw w=56.34u l=141.04u
+xwell6 S2N VDD dpwdnw w=30.74u l=141.04u
 
 * bottom plates on metal5, 7.1 aF/um2 and 27.5 aF/um to substrate, which the kit's cap_cmim leaves out
 cb1p V1N VSS 0.85p

@@ -70,11 +70,11 @@ The second installs the package `pearl_trim` with numpy and scipy, and the comma
 | command | what it does |
 |---|---|
 | `pearl-trim-code gains.csv` | the production trim procedure: reads the measured 2 kHz gain of each code (a CSV file with the header code,gain_db) and prints the code nearest -3.01 dB, like `python3 -m pearl_trim.trim gains.csv` in the tree; it exits with status 3 when that code's gain misses -3.283 to -2.761 dB and 4 when the gain does not rise with code (datasheet, section Trim) |
-| `make test` | the unit tests (trim procedure, model, noise split, the benches' worst picks and readers, nodeset templates, rule measures, area, plot readers), the core's layout, the area figure, then `signoff run` whole on `signoff/rarray.toml` and `signoff/lpf.toml` |
+| `make test` | the unit tests (trim procedure, model, noise split, the benches' worst picks and readers, nodeset templates, rule and matching measures, area, plot readers), the drawn blocks' layouts, the area figure, then `signoff run` whole on `signoff/rarray.toml`, `signoff/ota1.toml` and `signoff/lpf.toml` |
 | `make results` | the trimmed filter at tt: every bench through `signoff sim --corner tt`, then a results table |
-| `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` |
-| `make layout-check` | KLayout DRC (main and extra rules), `layout/rules.py`, Magic extraction and netgen on the core |
-| `make layout-picture` | renews `doc/rarray_layout.png` |
+| `make layout` | draws the resistor-cell core into `build/layout/rarray.gds` and OTA1 into `build/layout/ota1.gds` |
+| `make layout-check` | KLayout DRC (main and extra rules), the antenna deck, `layout/rules.py` (latch-up, wide metal, centroids and track resistance), Magic extraction and netgen on the core and on OTA1 |
+| `make layout-picture` | renews `doc/rarray_layout.png` and `doc/ota1_layout.png` |
 | `make crossings` | each block's shortest bench once at the crossings of the specification's ranges (outside CI) |
 | `make shape` | the trimmed response against the ideal Butterworth at the five corners (outside CI) |
 | `make area` | the macro's area from the drawn core and the other blocks' device areas (the goals check cannot read it, see signoff/pending) |
@@ -86,7 +86,7 @@ The second installs the package `pearl_trim` with numpy and scipy, and the comma
 | `make psrr` | the differential and common-mode output per volt of VDD at 100 Hz, 2 kHz, 100 kHz and 1 MHz at the five corners (outside CI) |
 | `make integration` | input impedance, alias rejection at ADC sample rates, the corner's sensitivity to IREF and the settling after a code step at the five corners (outside CI) |
 | `make shaper` | the shaping generator alone at the five corners: its currents, T0, alpha, core loop and start-up from the unpowered state (outside CI, except the loop's row) |
-| `make nodeset` | extracts the drawn core and renews the operating-point seeds in `benches/nodeset.inc` after a netlist or layout change |
+| `make nodeset` | extracts the drawn blocks and renews the operating-point seeds in `benches/nodeset.inc` after a netlist or layout change |
 
 Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under PDK_ROOT) and installs gdstk for the kit's Python (`$PYTHON_EXE`), which the layout scripts use. `make plots` also installs matplotlib for `python3`. `.ci/run` runs the two set-up commands and then `make test` with an empty HOME.
 
@@ -98,7 +98,7 @@ Every target first checks the tools (ngspice, signoff, the ihp-sg13g2 kit under 
 | benches/ | ngspice decks for the rows, the trim, noise, model, records and area command benches, the model's block decks (benches/model/), the noise split, the crossings configuration, the OTA block benches and the results table |
 | pearl_trim/ | the production trim procedure and the Python model of the biquad |
 | tables/ | gm/ID tables of the sg13_hv devices and their generator |
-| layout/ | the resistor-cell core's layout script, the isolated p-well device, their check, the latch-up and wide-metal measures and the picture script |
-| signoff/ | the sign-off configurations (lpf, and rarray for the drawn core), the locked limits and the pending list |
+| layout/ | the layout scripts of the resistor-cell core and OTA1, the isolated p-well device, their check, the latch-up, wide-metal and matching measures and the picture script |
+| signoff/ | the sign-off configurations (lpf, and rarray and ota1 for the drawn blocks), the locked limits and the pending list |
 | doc/ | design notes, datasheet, review table, failure notes, the datasheet's plots and their script |
 | tests/ | unit tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
