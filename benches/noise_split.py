@@ -29,6 +29,8 @@ GROUPS = [
     ("sink_degeneration", re.compile(r"\.xcore\.xk\w*\.xr\d")),
     # the extracted core's devices are renumbered, so they are only known as the core's
     ("core_extracted", re.compile(r"\.xcore\.")),
+    # so are the drawn ota1's, whose extracted devices are numbered x0, x1 and on
+    ("ota1_extracted", re.compile(r"\.xota1\.x\d+\.")),
     ("ota1_pair", re.compile(r"\.xota1\.xmp[12]\.")),
     ("ota1_rest", re.compile(r"\.xota1\.")),
     ("ota2_pair", re.compile(r"\.xota2\.xmp[12]\.")),

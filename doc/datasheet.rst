@@ -47,22 +47,23 @@ The table gives each row of the specification at its worst corner in the sign-of
 characteristic                                       limit                 worst                where                              room         source
 ===================================================  ====================  ===================  =================================  ===========  ==============
 corner after trim, 27 C, 3.3 V, either cap end       1.94 to 2.06 kHz      1.984 kHz            sf                                 0.044 kHz    extracted
-corner with the code held, -40 to 85 C, 3.0/3.6 V    1.40 to 2.60 kHz      2.505 kHz            ff, -40 C, 3.6 V                   0.095 kHz    extracted
-gain at 2 kHz, tt                                    -3.28 to -2.76 dB     -2.867 dB            tt                                 0.107 dB     extracted
-gain at 2 kHz, every corner                          -7.2 to -1.2 dB       -1.839 dB            sf                                 0.64 dB      extracted
+corner with the code held, -40 to 85 C, 3.0/3.6 V    1.40 to 2.60 kHz      2.506 kHz            ff, -40 C, 3.6 V                   0.094 kHz    extracted
+gain at 2 kHz, tt                                    -3.28 to -2.76 dB     -2.866 dB            tt                                 0.106 dB     extracted
+gain at 2 kHz, every corner                          -7.2 to -1.2 dB       -1.838 dB            sf                                 0.64 dB      extracted
 THD, 0.8 Vpp, 500 Hz, -40 and 85 C                   at most -46 dB        -46.68 dB            sf, -40 C                          0.68 dB      extracted
-input noise, 10 Hz to 2 kHz                          at most 40 uVrms      39.66 uVrms          ss, 85 C, cap bcs                  0.34 uVrms   extracted
-output offset, sigma of 30 samples                   at most 8 mV          3.54 mV              sf                                 4.46 mV      extracted
-phase margin, OTA1 differential loop                 at least 55 deg       68.0 deg             ff                                 13.0 deg     extracted
-phase margin, OTA1 common-mode loop                  at least 55 deg       68.4 deg             sf                                 13.4 deg     extracted
-phase margin, OTA2 differential loop                 at least 55 deg       58.3 deg             ff                                 3.3 deg      extracted
+input noise, 10 Hz to 2 kHz                          at most 40 uVrms      39.65 uVrms          ss, 85 C, cap bcs                  0.35 uVrms   extracted
+output offset, sigma of 30 samples                   at most 8 mV          3.90 mV              sf                                 4.10 mV      extracted
+phase margin, OTA1 differential loop                 at least 55 deg       67.6 deg             ff                                 12.6 deg     extracted
+phase margin, OTA1 common-mode loop                  at least 55 deg       66.6 deg             sf                                 11.6 deg     extracted
+phase margin, OTA2 differential loop                 at least 55 deg       58.2 deg             ff                                 3.2 deg      extracted
 phase margin, OTA2 common-mode loop                  at least 55 deg       63.8 deg             sf                                 8.8 deg      extracted
-phase margin, replica regulation loop, -40/85 C      at least 55 deg       72.9 deg             ff, 85 C                           17.9 deg     extracted
-phase margin, summing-level follower, -40/85 C       at least 55 deg       70.2 deg             sf, 85 C                           15.2 deg     extracted
-supply current, tt                                   at most 60 uA         59.16 uA             tt                                 0.84 uA      extracted
+phase margin, replica regulation loop, -40/85 C      at least 55 deg       73.1 deg             ff, 85 C                           18.1 deg     extracted
+phase margin, summing-level follower, -40/85 C       at least 55 deg       70.7 deg             sf, 85 C                           15.7 deg     extracted
+supply current, tt                                   at most 60 uA         58.67 uA             tt                                 1.33 uA      extracted
 start-up after a 10 us supply ramp                   at most 2 ms          0.606 ms             sf, -40 C, IREF 0.3 ms late        1.394 ms     extracted
 input pin current at code 31                         at most 8.5 uA        7.68 uA              fs                                 0.82 uA      extracted
-model corner against the transistors                 -3 to 3 %             +0.75 %              sf                                 2.25 %       model
+phase margin, drawn OTA1 alone, -40/85 C             at least 55 deg       56.9 deg             sf, 85 C                           1.9 deg      extracted
+model corner against the transistors                 -3 to 3 %             +0.74 %              sf                                 2.26 %       model
 ===================================================  ====================  ===================  =================================  ===========  ==============
 
 THD meets its limit at every corner at both ends of the temperature range. The worst points are the fast, cold corners, where the cells' window is narrowest: -46.68 dB at sf and -47.42 dB at ff, both at -40 C. The DAC's shaping current raises the stack current there by about 29 percent at the low codes that those corners trim to (design notes, section DAC slope against code). The stretch limit of -55 dB is met only at 85 C (-55.38 dB at ff and better elsewhere). ``doc/thd_temperature.png`` shows THD against temperature at each corner on the netlist before the shaping (``thd --corner tt,ss,ff,sf,fs --at temp=-40,-10,27,55,85``, extracted), where ff and sf met the limit from about -20 C upwards; it was not run again with the shaping.

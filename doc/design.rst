@@ -101,14 +101,14 @@ In the kit's model two 1.9 um strings are not one 3.8 um string. A diode-connect
 row                                    mirror-symmetric core   common-centroid core  limit
 =====================================  ======================  ====================  ==================
 noise, ss, 85 C, cap bcs               39.66 uVrms             40.97 uVrms           at most 40 uVrms
-offset sigma, worst corner             3.54 mV (sf)            2.72 mV (ss)          at most 8 mV
+offset sigma, worst corner             3.54 mV (sf)            2.76 mV (ss)          at most 8 mV
 supply current, tt                     59.16 uA                60.21 uA, 59.72 uA    at most 60 uA
 pm_dm_int2, worst corner               58.3 deg (ff)           56.1 deg (ff)         at least 55 deg
 VG room, ss, 85 C, 3.0 V               0.029 V                 0.020 V               at least 0 V
 drift, ff, -40 C, 3.6 V                2.505 kHz               2.526 kHz             at most 2.60 kHz
 =====================================  ======================  ====================  ==================
 
-The supply current's second figure is with the summing level's divider at 11.4 MOhm (section Supply current at tt), which the present netlist keeps. The offset figures are population sigmas of the 30 samples of each corner. Neither the extracted OTA1 (40.978 uVrms with OTA1 as its schematic) nor the divider (40.968 uVrms with the 3.8 MOhm divider) moves the noise, so the core's strips and wells raised it. Three ways of bringing it back were run at ss, 85 C on the core's schematic (``noise --corner ss --at temp=85 --schematic``):
+The supply current's second figure is with the summing level's divider at 11.4 MOhm (section Supply current at tt), which the present netlist keeps. The offset figures are sigmas of the 30 samples of each corner. The mirror-symmetric core's are from the sign-off run of commit 302c703, with OTA1 as its schematic; with OTA1 extracted (commit 406ba4e) the mirror-symmetric core gives 3.90 mV at sf, so the redraw took the worst offset from 3.90 to 2.76 mV on the same OTA1. Neither the extracted OTA1 (40.978 uVrms with OTA1 as its schematic) nor the divider (40.968 uVrms with the 3.8 MOhm divider) moves the noise, so the core's strips and wells raised it. Three ways of bringing it back were run at ss, 85 C on the core's schematic (``noise --corner ss --at temp=85 --schematic``):
 
 ============================================  ===========  ==================================================================
 change to the sink degeneration               noise        what else moved
@@ -188,7 +188,7 @@ sf      64.0 deg          57.3 deg          63.6 deg          56.9 deg
 fs      76.2 deg          73.1 deg          74.7 deg          72.4 deg
 ======  ================  ================  ================  ================
 
-Runs: ``signoff sim signoff/ota1.toml loop --corner tt,ss,ff,sf,fs`` with ``--schematic`` on the schematic of that time (estimated wire loads), and without it on the extraction.
+Runs: ``signoff sim signoff/ota1.toml loop --corner tt,ss,ff,sf,fs`` with ``--schematic`` on the schematic of that time (estimated wire loads), and without it on the extraction. In the clean-clone ``.ci/run`` of commit 406ba4e, ``signoff run signoff/ota1.toml`` ended in SIGNOFF PASS, with ota1_pm at 56.94 deg (sf, 85 C). In the filter with OTA1 extracted the same run gives pm_dm_int1 67.6 deg (ff) and pm_cm_int1 66.6 deg (sf), against 68.0 and 68.4 deg with OTA1 as its schematic.
 
 Operating levels
 ----------------
@@ -494,7 +494,7 @@ measured (``supply --corner tt``)                          58.2 uA
 
 The architecture's 51 uA assumed 31 uA of cell current through the OTA outputs. The cells carry 5.0 uA each at their 0.93 V drop, so the outputs carry 30.2 uA of cell current, and the floors and first stages are a little above plan. The split is for the ten-finger cells. With thirteen fingers (section Linearity revision) the supply bench gives 57.3 uA, and each input pin takes 4.91 uA. OTA1's tail at 4 uA and its CMFB tail at 0.33 uA (section Noise, attempt four) add 1.1 uA to the first stages; the sign-off run then gave 57.89 uA at tt, at code 12. The two quarter lines (0.5 uA) and the shaping generator (0.40 uA) bring it to 59.16 uA at code 13 in the sign-off run of the netlist before the common-centroid core, 0.84 uA under the limit.
 
-The common-centroid redraw (section Common-centroid redraw) raised it to 60.21 uA at code 13 (``supply --corner tt``, both drawn blocks extracted, and the same with ``--schematic``), where the mirror-symmetric core gives 59.16 uA at the same code on the schematics. Its replica cell carried 2.41 against 2.35 uA, because it was exactly half of a cell made of the same 1.9 um strips, and the sinks, the master and the load pulls follow it. The summing level's divider in the tuning block then went from 3.8 to 11.4 MOhm (fourteen rhigh segments of 600 squares), which saves 0.49 uA and moves the tap's pole with its 0.6 pF from about 300 to 100 kHz, and gave 59.72 uA with that core. The present netlist keeps the divider with the mirror-symmetric core (SUPPLY_NOW).
+The common-centroid redraw (section Common-centroid redraw) raised it to 60.21 uA at code 13 (``supply --corner tt``, both drawn blocks extracted, and the same with ``--schematic``), where the mirror-symmetric core gives 59.16 uA at the same code on the schematics. Its replica cell carried 2.41 against 2.35 uA, because it was exactly half of a cell made of the same 1.9 um strips, and the sinks, the master and the load pulls follow it. The summing level's divider in the tuning block then went from 3.8 to 11.4 MOhm (fourteen rhigh segments of 600 squares), which saves 0.49 uA and moves the tap's pole with its 0.6 pF from about 300 to 100 kHz, and gave 59.72 uA with that core. The present netlist keeps the divider with the mirror-symmetric core, and ``supply --corner tt`` gives 58.67 uA on it at code 13, 1.33 uA under the limit.
 
 Noise
 ~~~~~
@@ -841,6 +841,8 @@ From zero, an operating point of the filter takes dynamic gmin stepping, about 1
 The in-deck trim search brackets -3.01 dB between two neighbouring codes and steps by the gain slope seen so far, which takes three to five AC analyses. The trim bench measures all 32 codes with each cap_cmim end, runs the in-deck search beside them, and requires that its pick and every gain it read agree with the table and with ``pearl_trim.trim``. It runs the two capacitor ends in parallel and the 32 codes of each in two runs of sixteen side by side; ``trim --corner ss`` took 1.5 minutes of wall time and 6 CPU minutes, about 3.5 s a code (reset and operating point), against about 3.5 minutes with gmin stepping on every code.
 
 The stability bench measures the tuning block's loops at both ends of the temperature range, seeded at each, and ``stability --corner ss`` takes 80 s. The start-up bench runs three ramps of 2.5 ms with steps of at most 2 us and six operating points for the code span, about 5.5 minutes at one corner. Steps of 5 us took 4.4 minutes at sf with the same settling times within 0.4 us, but stopped at ss, -40 C with the time step too small at the shaping core's pnp as it turned on, so the 2 us steps stay. The model bench takes about 40 s at one corner (``model --corner ff``: 41 s), most of it the drift deck's trim. In the sign-off run of the spec rows on this netlist (``signoff run signoff/lpf.toml --only spec``) the rows took 36.5 minutes of wall time on 8 cores: the trim and drift benches in the first 15 minutes, the 150 offset samples in the next 10, and the start-up and shaper benches last. This is over the 30-minute aim; it was run before the search's start above and before the generator's own start-up transient left the shaper bench (``make shaper`` runs it). With both, ``.ci/run`` on a clean clone took 31.6 minutes (1898 s and 209 CPU minutes; the filter's spec rows 1584 s, its planted faults 266 s), the model bench's block decks still stepping gmin at the cold and fast corners (``doc/failures.rst``, Model seeds from the trim's conditions), which was fixed after it. On a clean clone of commit 302c703, with that fix, ``.ci/run`` took 28.9 minutes (1727 s for ``make test`` and 198 CPU minutes; the filter's spec rows 1540 s, its planted faults 142 s), within the aim.
+
+With OTA1 extracted the filter holds about 1800 devices instead of 1145, and every ``reset`` of a search sets all of them up again. On the netlist with the common-centroid core (about 2500 devices) a ``supply`` run at tt took 38 s on one core: 5 s to load, about 4 s for each of the search's two resets and 4 s for each operating point and AC analysis, and 7 s for the transient. The start-up bench at ss took 12.7 minutes on that netlist. KLU did not shorten it (section Sparse solver kept in ``doc/failures.rst``), and the nodesets do not cost load time (the same 5 s without them). ``make nodeset`` took 10.5 minutes with both blocks extracted. ``.ci/run`` on a clean clone of commit 406ba4e, with the mirror-symmetric core and the extracted OTA1, took 53.7 minutes (3221 s for ``make test``): the filter's spec rows 2786 s, its planted faults 246 s, and the rarray and ota1 configurations about 3 minutes together. That is over the 30-minute aim.
 
 Crossings
 ---------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by working concrete cases through it, and a second reading of the architecture and the specification found six more cases (C1 to C6). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its present result. Results are schematic runs of ``signoff sim signoff/lpf.toml BENCH --corner C`` on the present netlist, or of the whole ``signoff run signoff/lpf.toml`` (the sign-off run) where a row says so; on the present netlist that is the run of its spec rows (``--only spec``) named in the README. Open rows stand in ``signoff/pending``.
+The architecture was reviewed before design by working concrete cases through it, and a second reading of the architecture and the specification found six more cases (C1 to C6). The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its present result. Results are schematic runs of ``signoff sim signoff/lpf.toml BENCH --corner C`` on the present netlist, or of the whole ``signoff run signoff/lpf.toml`` (the sign-off run) where a row says so; on the present netlist that is the clean-clone run of ``.ci/run`` named in the README. Open rows stand in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - A resistive split from both summing nodes to one sink is AC ground for differential signals, so OTA1's noise and offset reach the input with a gain near 30.
      - high
      - One degenerated NMOS sink per summing node, 16 units in all, mirrored from a master fed with the replica current.
-     - ``sensitivity``: OTA1 offset gain 10.4 at tt, 21.7 at sf. ``noise`` in the sign-off run of the spec rows: 33.2 to 39.66 uVrms over the corners (met). ``offset`` there: 2.51 to 3.54 mV sigma over the five corners (met).
+     - ``sensitivity``: OTA1 offset gain 10.4 at tt, 21.7 at sf. ``noise`` in the sign-off run of the spec rows: 33.2 to 39.65 uVrms over the corners (met). ``offset`` there: 2.80 to 3.90 mV sigma over the five corners (met).
    * - R2
      - The cell levels ignored n and the body effect, so the triode device saturates at the resting drop and THD is near -29 dB.
      - high
@@ -34,7 +34,7 @@ First review
      - The noise budget was mis-added and fails at the hot corner.
      - high
      - Budget at ff, 85 C, cap bcs with the code held; C2 = 2 C1 with equal cells; R = 330 kOhm.
-     - ``noise`` in the sign-off run of the spec rows: 33.2 uVrms (ff, -40 C) to 39.66 uVrms (ss, 85 C, cap bcs) (met). The first circuit gave 43.4 to 56.7 uVrms.
+     - ``noise`` in the sign-off run of the spec rows: 33.2 uVrms (ff, -40 C) to 39.65 uVrms (ss, 85 C, cap bcs) (met). The first circuit gave 43.4 to 56.7 uVrms.
    * - R5
      - A cell conducts about 3.3 g from its summing node, so OTA1's noise and offset gain is about 10.
      - medium
@@ -44,7 +44,7 @@ First review
      - One 0.37/10 cell device gives 27 mV of output offset.
      - high
      - 494 um2 per cell device, thirteen 3.8/10 fingers in series with one gate.
-     - ``offset`` in the sign-off run: 3.16 mV sigma at tt and 3.54 mV at sf, the worst (met).
+     - ``offset`` in the sign-off run: 3.41 mV sigma at tt and 3.90 mV at sf, the worst (met).
    * - R7
      - With the body on VSS the upper stack device's VT is 0.19 V higher, and the corner rises more than 30 percent at -40 C.
      - high
@@ -54,7 +54,7 @@ First review
      - OTA output loads sized at tt cannot source the cells' current at ss, -40 C, cap wcs.
      - high
      - Second-stage loads mirrored from the replica cell (1:8) plus a 1.6 uA floor.
-     - ``function`` over the five corners in the sign-off run: -4.24 to -1.84 dB (met). ``supply`` at tt: 59.16 uA (met).
+     - ``function`` over the five corners in the sign-off run: -4.24 to -1.84 dB (met). ``supply`` at tt: 58.67 uA (met).
    * - R9
      - The worst linearity point (ff, cap bcs, -40 C) ran in no bench.
      - medium
@@ -92,12 +92,12 @@ Second review
      - The worst noise corner, ss at 85 C and 3.0 V with cap bcs, is neither budgeted nor simulated.
      - high
      - The noise bench trims and measures with cap_cmim at both ends at each corner and both temperatures, and prints the worse, so ss at 85 C with cap bcs is run.
-     - ``noise`` in the sign-off run: 40.88 uVrms at ss, 85 C, cap bcs, the worst point of the row, before OTA1's tail went to 4 uA (L2), and 39.66 uVrms there on the present netlist (met).
+     - ``noise`` in the sign-off run: 40.88 uVrms at ss, 85 C, cap bcs, the worst point of the row, before OTA1's tail went to 4 uA (L2), and 39.65 uVrms there on the present netlist (met).
    * - C3
      - Offset runs only at tt, while the sinks match worst at ss and -40 C.
      - medium
      - The offset row runs its 30 samples at every corner, with the sinks at four times their area.
-     - ``offset`` at every corner in the sign-off run: 2.51 to 3.54 mV sigma over 30 samples each (met).
+     - ``offset`` at every corner in the sign-off run: 2.80 to 3.90 mV sigma over 30 samples each (met).
    * - C4
      - Breaking the loop at the OTA outputs leaves the CMFB loop closed inside the OTA.
      - high
@@ -147,7 +147,7 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
      - IDD at 58.2 of 60 uA and pm_cm_int1 at 56.3 of 55 deg leave no room for extraction.
      - medium
      - Every change above was run against both rows before it was kept, and changes that cost either were dropped (``doc/design.rst``, section Noise).
-     - ``supply`` at tt in the sign-off run: 59.16 uA. ``stability`` there: pm_cm_int1 68.4 deg at sf, pm_dm_int2 58.3 deg at ff, every other margin higher.
+     - ``supply`` at tt in the sign-off run: 58.67 uA. ``stability`` there: pm_cm_int1 66.6 deg at sf, pm_dm_int2 58.2 deg at ff, every other margin higher.
    * - D5
      - The response shape is checked by no bench, and its stopband comes back up to -44 to -48.5 dB.
      - medium
@@ -172,7 +172,7 @@ The whole first circuit was read from a clean clone's sign-off run on its schema
      - Offset at every corner gives 9.14 mV sigma at sf against 8 mV, and the run took 18 minutes on 8 cores.
      - high
      - Sink units at four times the area, so each unit's VT error moves less current.
-     - ``offset`` in the sign-off run, 30 samples at every corner: 3.54 mV sigma at sf, the worst (met).
+     - ``offset`` in the sign-off run, 30 samples at every corner: 3.90 mV sigma at sf, the worst (met).
 
 Review of the revision after the first circuit
 ----------------------------------------------
@@ -235,7 +235,7 @@ The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block wi
      - Noise at sf, -40 C, 3.0 V, cap bcs is 40.09 uVrms against 40 (and, in the sign-off run afterwards, 40.88 at ss, 85 C), while the change's tables came from an earlier netlist.
      - high
      - OTA1's tail at 4 uA was tried twice. With its CMFB diodes scaled it cut the noise to 38.6 uVrms and dropped pm_cm_int1 to 51.7 deg at sf, and was not kept. With its CMFB tail scaled (0.33 uA) the reviewer saw 38.95 uVrms and pm_dm_int1 of 61.1 deg at ff; this one is kept, with OTA1's Miller capacitors at 40 pF, which put gm/Cc back where the 3 uA tail had it (OTA1 alone gave pm_dm of 52.1 deg at ff with 30 pF).
-     - ``noise`` at every corner in the sign-off run: 39.66 uVrms at ss, 85 C, cap bcs, the worst (met). ``stability`` there: pm_dm_int1 68.0 deg at ff, pm_cm_int1 68.4 deg at sf. ``startup`` 0.21 to 0.61 ms, ``idd`` 59.16 uA. ``make crossings``: OTA1 alone 58.4 deg at ff, 85 C, 3.0 V, passives bcs, the least.
+     - ``noise`` at every corner in the sign-off run: 39.65 uVrms at ss, 85 C, cap bcs, the worst (met). ``stability`` there: pm_dm_int1 67.6 deg at ff, pm_cm_int1 66.6 deg at sf. ``startup`` 0.21 to 0.61 ms, ``idd`` 59.16 uA. ``make crossings``: OTA1 alone 58.4 deg at ff, 85 C, 3.0 V, passives bcs, the least.
    * - L3
      - The sink units are out of saturation at every corner. At sf, -40 C the summing node sits at 0.298 V and VSREF at 0.210 V, each unit conducts about 5 uS, and OTA1's gain to the output is 18.5 instead of about 8.7 with saturated sinks. A unit reaches 99 percent of its master's current only above about 0.335 V, so the comment that it saturates at 0.13 V was wrong.
      - medium
@@ -245,7 +245,7 @@ The change (thirteen-finger cells, a larger DAC offset, OTA1 as its own block wi
      - The offset section mixed runs of two netlists.
      - low
      - The section names its runs. The row runs its 30 samples at every corner in the sign-off run.
-     - ``offset`` in the sign-off run: 3.54 mV sigma at sf, the worst of the five corners (met).
+     - ``offset`` in the sign-off run: 3.90 mV sigma at sf, the worst of the five corners (met).
    * - L5
      - pm_dm_int2 at ff is 58.3 deg, not the 62.6 deg written in the change.
      - low
@@ -287,7 +287,7 @@ The release was read from a clean clone's sign-off run and from four separate re
      - The replica regulation loop has about 15 deg of phase margin at ss, -40 C, and no bench measures it or the follower's loop.
      - high
      - The stability bench breaks the replica loop at the error amplifier's output and the follower's loop at its sink's gate, each by double injection, at every corner and both temperature ends. A 2 pF Miller capacitor with 180 kOhm across the replica mirror and 3 pF across the follower's sink compensate them (design notes, section Tuning loops).
-     - ``stability`` in the sign-off run: pm_replica 72.9 deg at ff, 85 C and pm_vsref 70.2 deg at sf, 85 C, the least of eleven points each (met). ``make crossings`` at the three cold crossings: at least 72.6 and 69.0 deg.
+     - ``stability`` in the sign-off run: pm_replica 73.1 deg at ff, 85 C and pm_vsref 70.7 deg at sf, 85 C, the least of eleven points each (met). ``make crossings`` at the three cold crossings: at least 72.6 and 69.0 deg.
    * - E3
      - The sinks run in deep triode at the cold slow corners, because the replica cell rests on VSREF while the summing nodes settle 88 to 141 mV higher. The gap takes Ub at sf.
      - medium
@@ -301,7 +301,7 @@ The release was read from a clean clone's sign-off run and from four separate re
    * - E5
      - The core is mirror-symmetric, not common-centroid: each cell's P and N devices sit 137 to 257 um apart, and the replica stack's levels sit off the centre.
      - high
-     - Open. ``layout/rules.py`` now measures the centroids from the drawn gates and fails above 0.5 um (design notes, section Matching measures). A common-centroid redraw with every device split into two 1.9 um strips met every measure and gave 2.72 mV of offset sigma, but raised the noise at ss, 85 C to 40.97 uVrms against the 40 uVrms limit, so it is not in use (section Common-centroid redraw). The next layout keeps the 3.8 um strips and mirrors each side's diode and triode devices about the centre.
+     - Open. ``layout/rules.py`` now measures the centroids from the drawn gates and fails above 0.5 um (design notes, section Matching measures). A common-centroid redraw with every device split into two 1.9 um strips met every measure and gave 2.76 mV of offset sigma (3.90 mV for the mirror-symmetric core with the same extracted OTA1), but raised the noise at ss, 85 C to 40.97 uVrms against the 40 uVrms limit, so it is not in use (section Common-centroid redraw). The next layout keeps the 3.8 um strips and mirrors each side's diode and triode devices about the centre.
      - ``layout/check.sh rarray``: 137.0 to 257.0 um between P and N centroids, stack 4.71 um and replica cell 17.64 um off the cells' centroid (exit 1). The redraw (commit ea5ca3b): 0.000 um everywhere, ``noise`` 40.97 uVrms at ss, 85 C, cap bcs in its sign-off run.
    * - E6
      - Every summing-node pin sits at one end of its track, about 1 mV of output offset by hand.
@@ -372,7 +372,7 @@ The DAC slope that depends on the code (the architecture's second revision) was 
      - The shaping core and two new lines at 1 uA take about 2.5 uA against 2.1 uA of idd room.
      - medium
      - The new lines run at a quarter of the old line current, and the generator was budgeted at 0.6 uA before it was drawn.
-     - ``supply`` at tt in the sign-off run: 59.16 uA (met, 0.84 uA of room). The generator takes 0.40 uA at tt (``shaper``).
+     - ``supply`` at tt in the sign-off run: 58.67 uA (met, 1.33 uA of room). The generator takes 0.40 uA at tt (``shaper``).
    * - W5
      - A dead shaping generator passes every row: a PTAT loop stuck at zero leaves the DAC flat, and a dead CTAT branch only costs THD at cold.
      - high

@@ -58,6 +58,19 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(result["sink_degeneration"], 50.0, places=6)
         self.assertEqual(result["other"], 0.0)
 
+    def test_extracted_ota1_is_not_its_schematic(self):
+        text = "\n".join([
+            "inoise_total = 2.0e-06",
+            "inoise_total_n.xdut.xbody.xota1.x12.nsg13_hv_pmos = 1.0e-06",
+            "inoise_total_n.xdut.xbody.xota1.x130.nsg13_hv_nmos = 1.0e-06",
+            "inoise_total_n.xdut.xbody.xota1.xmp1.nsg13_hv_pmos = 1.0e-06",
+            "inoise_total_n.xdut.xbody.xota1.xmn3a.nsg13_hv_nmos = 1.0e-06",
+        ])
+        result = shares(text)
+        self.assertAlmostEqual(result["ota1_extracted"], 50.0, places=6)
+        self.assertAlmostEqual(result["ota1_pair"], 25.0, places=6)
+        self.assertAlmostEqual(result["ota1_rest"], 25.0, places=6)
+
     def test_command_prints_percent(self):
         run = run_cli("noise_known.txt")
         self.assertEqual(run.returncode, 0, run.stderr)

@@ -20,37 +20,38 @@ shaping generator (PTAT - CTAT, zero above 26 C) -> DAC offset line up, unit lin
 
 ## Results
 
-Every figure below is from the sign-off run of the rows on this netlist (`signoff run signoff/lpf.toml --only spec`, and `signoff/rarray.toml` for cell_thd), with the drawn core (`rarray`) as its extracted netlist in every filter bench and the other blocks as schematics with estimated wire loads. The start-up figures at ss, sf and fs are from `signoff sim signoff/lpf.toml startup --corner ss,sf,fs` after the bench's code-span check was corrected. Each row shows its worst value over the five locked corners, the temperatures and supplies that it runs, and the room left to its limit.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone of this netlist (`signoff run` on `signoff/lpf.toml`, `signoff/rarray.toml` for cell_thd and `signoff/ota1.toml` for ota1_pm), with the two drawn blocks, the resistor-cell core (`rarray`) and the first integrator's OTA (`ota1`), as their extracted netlists in every filter bench and the other blocks as schematics with estimated wire loads. Each row shows its worst value over the five locked corners, the temperatures and supplies that it runs, and the room left to its limit.
 
 | row | limit | worst | where | room | status |
 |---|---|---|---|---|---|
-| function_tt | -3.28 to -2.76 dB | -2.867 dB | tt | 0.107 dB | met |
-| function | -7.2 to -1.2 dB | -1.839 dB | sf | 0.64 dB (-4.24 dB at fs, 2.96 dB from the lower limit) | met |
-| function_cm (project's own) | -7.2 to -1.2 dB | -3.136 dB | tt, inputs 50 mV above VCM | 2.94 dB | met |
+| function_tt | -3.28 to -2.76 dB | -2.866 dB | tt | 0.106 dB | met |
+| function | -7.2 to -1.2 dB | -1.838 dB | sf | 0.64 dB (-4.24 dB at fs, 2.96 dB from the lower limit) | met |
+| function_cm (project's own) | -7.2 to -1.2 dB | -3.135 dB | tt, inputs 50 mV above VCM | 2.94 dB | met |
 | trim | 1.94 to 2.06 kHz | 1.984 kHz | sf | 0.044 kHz | met |
-| drift | 1.40 to 2.60 kHz | 1.565 kHz and 2.505 kHz | ss, 85 C, 3.0 V and ff, -40 C, 3.6 V | 0.165 kHz and 0.095 kHz | met |
+| drift | 1.40 to 2.60 kHz | 1.566 kHz and 2.506 kHz | ss, 85 C, 3.0 V and ff, -40 C, 3.6 V | 0.166 kHz and 0.094 kHz | met |
 | vg_room (project's own) | at least 0 V | 0.029 V | ss, 85 C, 3.0 V | 0.029 V | met |
 | thd | at most -46 dB | -46.68 dB | sf, -40 C | 0.68 dB (-47.42 dB at ff, -40 C) | met at every corner |
 | thd_stretch | at most -55 dB | -46.68 dB | sf, -40 C | | stretch, not met (met at 85 C at every corner) |
-| noise | at most 40 uVrms | 39.66 uVrms | ss, 85 C, cap bcs | 0.34 uVrms | met |
-| offset | at most 8 mV sigma | 3.54 mV | sf, 30 samples | 4.46 mV | met at every corner |
-| pm_dm_int1 | at least 55 deg | 68.0 deg | ff | 13.0 deg | met |
-| pm_cm_int1 | at least 55 deg | 68.4 deg | sf | 13.4 deg | met |
-| pm_dm_int2 | at least 55 deg | 58.3 deg | ff | 3.3 deg | met |
+| noise | at most 40 uVrms | 39.65 uVrms | ss, 85 C, cap bcs | 0.35 uVrms | met |
+| offset | at most 8 mV sigma | 3.90 mV | sf, 30 samples | 4.10 mV | met at every corner (3.54 mV at sf with OTA1 as its schematic) |
+| pm_dm_int1 | at least 55 deg | 67.6 deg | ff | 12.6 deg | met |
+| pm_cm_int1 | at least 55 deg | 66.6 deg | sf | 11.6 deg | met |
+| pm_dm_int2 | at least 55 deg | 58.2 deg | ff | 3.2 deg | met |
 | pm_cm_int2 | at least 55 deg | 63.8 deg | sf | 8.8 deg | met |
-| pm_replica | at least 55 deg | 72.9 deg | ff, 85 C | 17.9 deg | met at both temperature ends |
-| pm_vsref | at least 55 deg | 70.2 deg | sf, 85 C | 15.2 deg | met at both temperature ends |
+| pm_replica | at least 55 deg | 73.1 deg | ff, 85 C | 18.1 deg | met at both temperature ends |
+| pm_vsref | at least 55 deg | 70.7 deg | sf, 85 C | 15.7 deg | met at both temperature ends |
 | shaper_loop (project's own) | at most 0 dB | -4.94 dB | sf | 4.94 dB | met, no crossing |
-| idd | at most 60 uA | 59.16 uA | tt | 0.84 uA | met |
+| idd | at most 60 uA | 58.67 uA | tt | 1.33 uA | met |
 | startup | at most 2 ms | 0.606 ms | sf, -40 C, IREF 0.3 ms late | 1.394 ms | met, IREF present and late at both temperature ends |
 | input_current (project's own) | at most 8.5 uA | 7.68 uA | fs | 0.82 uA | met |
-| model | -3 to 3 % | +0.75 % | sf | 2.25 % | met at every corner (-0.15 to +0.75 %) |
-| cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | open: the cell-pair bench holds the stack current flat (signoff/pending) |
-| area.macro_mm2 (goal) | reported | 1.063 mm2 | | | printed by `make area`; the goals check cannot read it |
+| model | -3 to 3 % | +0.74 % | sf | 2.26 % | met at every corner (-0.16 to +0.74 %) |
+| cell_thd (rarray) | at most -46 dB | -44.50 dB | ff, -40 C | -1.50 dB | open: the cell-pair bench holds the stack current flat (signoff/pending); -45.27 dB at fs, -40 C |
+| ota1_pm (ota1) | at least 55 deg | 56.94 deg | sf, 85 C | 1.94 deg | met at both temperature ends, extracted OTA1 alone in its integrator |
+| area.macro_mm2 (goal) | reported | 1.055 mm2 | | | printed by `make area`; the goals check cannot read it |
 
-That run took 36.5 minutes of wall time on 8 cores. With the trim search starting from each corner's nominal code and the shaping generator's own start-up transient out of CI, `.ci/run` on a clean clone of commit 1c1a3e3 took 31.6 minutes (1898 s, 209 CPU minutes), the filter's spec rows 26.4 of them and its planted faults 4.4; the model bench's seeds were changed after it. On a clean clone of commit 302c703, `.ci/run` then took 28.9 minutes (1727 s for `make test`, 198 CPU minutes), the filter's spec rows 1540 s and its planted faults 142 s, with both configurations at SIGNOFF OPEN (design notes, section Bench run time). `.ci/run` runs every check of both configurations without `--release`, where every failing item stands in `signoff/pending`, so both configurations end in SIGNOFF OPEN. No release was cut from this netlist.
+`.ci/run` on a clean clone of commit 406ba4e took 53.7 minutes (3221 s for `make test`), of which the filter's spec rows took 2786 s and its planted faults 246 s, with rarray and lpf at SIGNOFF OPEN and ota1 at SIGNOFF PASS. That is over the 30-minute aim, which the run of commit 302c703 met (28.9 minutes) before OTA1 was extracted. The extracted OTA1 adds 682 devices, 512 of them the input pair's 10/5 fingers, to the filter's 1145, and every reset of a trim search sets up all of them again (about 4 s a reset, design notes section Bench run time). `.ci/run` runs every check of the three configurations without `--release`, where every failing item stands in `signoff/pending`. No release was cut from this netlist.
 
-The drawn core is clean in KLayout DRC, matches in netgen and measures 291 um by 312 um. It is drawn mirror-symmetric and not yet common-centroid (signoff/pending). Every planted fault is caught: a bias pull drawn 1 um long (idd), the second integrator's capacitors drawn 436.1 um long instead of 476.1 um (model), the trim procedure's distance taken in linear gain (its own test) and the core's triode gates drawn on their drains (LVS). The Python model (`pearl_trim.model`) agrees with the transistors' trimmed corner within 1 percent at every corner. The design's levels, budgets and model are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
+Two blocks are drawn. The resistor-cell core is clean in KLayout DRC and the antenna deck, matches in netgen and measures 291 um by 312 um. It is drawn mirror-symmetric and not yet common-centroid: a common-centroid redraw met every matching measure but took the noise row past its limit, so it is not in use (signoff/pending, design notes section Common-centroid redraw). OTA1 is clean in DRC and the antenna deck, matches in netgen, measures 362 um by 353 um with its Miller capacitors, has its input pair as a common-centroid quad, and is signed off on its own with ota1_pm. Every planted fault is caught: a bias pull drawn 1 um long (idd), the second integrator's capacitors drawn 436.1 um long instead of 476.1 um (model), the trim procedure's distance taken in linear gain (its own test), the core's triode gates drawn on their drains (LVS) and one finger of each row of OTA1's input quad drawn on the other half's gate (LVS). The Python model (`pearl_trim.model`) agrees with the transistors' trimmed corner within 1 percent at every corner. The design's levels, budgets and model are in `doc/design.rst`, the datasheet in `doc/datasheet.rst`, the review tables in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`. `make results` gives the same rows at tt alone.
 
 ## Sign-off
 
