@@ -133,7 +133,7 @@ Each input pin conducts its input cells' DC current into the macro, so the drive
 Integration
 -----------
 
-The figures that the chip's integrator needs, at the trimmed code, with the drawn core extracted and the other blocks as schematics. Each is the worst of the five corners at the corner's own conditions unless the table says otherwise.
+The figures that the chip's integrator needs, at the trimmed code, with the drawn core extracted and the other blocks as schematics. They were run before OTA1 was drawn and before the summing level's divider went to 11.4 MOhm, and were not run again since, so the supply currents here are about 0.5 uA above the present netlist's (58.67 uA at tt in the sign-off run). Each is the worst of the five corners at the corner's own conditions unless the table says otherwise.
 
 ========================================  ====================================================  ===========================
 quantity                                  value                                                 run
