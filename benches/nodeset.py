@@ -25,9 +25,9 @@ from its 27 C solution. Given the drawn core's extracted netlist (make nodeset p
 build/extracted/rarray.spice from signoff extract), every point is also solved with that
 netlist in place of the core's schematic, for the extracted core's own node names; without
 them Newton still fails from the schematic's seed. The drawn OTA1's extraction
-(build/extracted/ota1.spice), given after the core's, joins the core's in those runs. Every value is a plain number, because
-ngspice takes a nodeset expression on a node that the netlist lacks for a syntax error, while
-it skips a plain one with a warning. A nodeset only seeds the solution, so a stale file slows
+(build/extracted/ota1.spice), given after the core's, joins the core's in those runs.
+Every value is a plain number, because ngspice takes a nodeset expression on a node that
+the netlist lacks for a syntax error, while it skips a plain one with a warning. A nodeset only seeds the solution, so a stale file slows
 the benches down and changes no result.
 """
 

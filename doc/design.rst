@@ -124,7 +124,7 @@ The degeneration's noise is mostly thermal, so only more resistance lowers it, a
 Matching measures
 ~~~~~~~~~~~~~~~~~
 
-``layout/rules.py`` also extracts the MOS devices from the drawn gates with KLayout's netlist extractor (gate is poly over active, poly under SalBlock or EXTBlock is resistor body and is cut), names nets from the top cell's labels, joins series fingers into chains through unlabelled nets that touch exactly two devices, and leaves out shorted dummies. Each finger counts at the centre of its gate, weighted by its gate area. For rarray it prints the distance between each cell's P and N centroids, the distances of the replica stack and of the replica cell from the centroid of all cell devices, each summing node's sink units against the master (signed centroid, sum of distances and sum of squared distances, with each sink unit placed by its gates on NSG), and each summing node's track resistance: on the Metal3 track under the node's pin label, the sheet resistance (0.088 ohm per square, the kit's typical Metal3) times the squares from the pin to each via whose Metal2 reaches into an isolated p-well, averaged over those vias. For ota1 it prints the distance between the input pair's centroids, and those of the loads, the CMFB pair and the CMFB diodes. Its tests draw small cells with known answers for each measure.
+``layout/rules.py`` also extracts the MOS devices from the drawn gates with KLayout's netlist extractor (gate is poly over active, poly under SalBlock or EXTBlock is resistor body and is cut), names nets from the top cell's labels, joins series fingers into chains through unlabelled nets that touch exactly two devices, and leaves out shorted dummies. Each finger counts at the centre of its gate, weighted by its gate area. For rarray it prints the distance between each cell's P and N centroids, the distances of the replica stack and of the replica cell from the centroid of all cell devices, each summing node's sink units against the master (signed centroid, sum of distances and sum of squared distances, with each sink unit placed by its gates on NSG), and each summing node's track resistance: on the Metal3 track under the node's pin label, the sheet resistance (0.088 ohm per square, the kit's typical Metal3) times the squares from the pin to each via whose Metal2 reaches into an isolated p-well, averaged over those vias. For ota1 it prints the distance between the input pair's centroids, and those of the loads, the CMFB pair and the CMFB diodes, each held to the same bound (the same drawn OTA1 in both columns of the table below). Its tests draw small cells with known answers for each measure.
 
 The bounds follow from what a gradient costs at the output. A centroid offset d under a threshold gradient g gives a VT difference of g d; at 1 mV/mm, 0.5 um gives 0.5 uV, against 3 mV of cell share in the offset budget, so the bound is set where drawing tolerance, not matching, limits it. A P/N track resistance difference of 0.5 ohm at the cells' 10 uA moves a summing node by 5 uV, about 50 uV at the output (OTA1's offset gain near 10), against the 8 mV sigma of the offset row. The sink bounds scale with the number of units: 0.5 um of summed distance and 50 um2 of summed squared distance a unit, about 0.1 percent of the squared distance of a unit 200 um from the master.
 
@@ -139,7 +139,7 @@ sink S2P against S2N, sum of distances                 1.0 um      25.20 um     
 sink S2P against S2N, sum of squared distances         100 um2     3471 um2               0.000 um2
 track resistance, S1P against S1N                      0.5 ohm     33.09 ohm              0.000 ohm
 track resistance, S2P against S2N                      0.5 ohm     35.30 ohm              0.000 ohm
-ota1 input pair, loads, CMFB pair, CMFB diodes         0.5 um      (not drawn)            0.000 um
+ota1 input pair, loads, CMFB pair, CMFB diodes         0.5 um      0.000 um               0.000 um
 =====================================================  ==========  =====================  ====================
 
 The present mirror-symmetric core fails every rarray bound, so ``layout/check.sh rarray`` exits with 1 until the core is redrawn (``signoff/pending``). In the common-centroid redraw both track resistances were equal within each pair, and their common part (23.25 ohm for S1, 42.13 ohm for S2) moves both summing nodes together.

@@ -404,12 +404,12 @@ def ota1_matching(layout, cell):
     p_loads, n_loads = between(found, first_p, "VSS"), between(found, first_n, "VSS")
     control = single(set().union(*(chain.gates for chain in p_loads + n_loads)), "the loads' common gate")
     figures.append(("centroid.load", distance(centroid(fingers_of(p_loads)), centroid(fingers_of(n_loads))),
-                    None, None))
+                    CENTROID_DISTANCE, "max"))
 
     # cmfb pair, and the diodes on its two outputs
     sense, reference = gated(found, "CMI"), gated(found, "VCM")
     figures.append(("centroid.cmfb", distance(centroid(fingers_of(sense)), centroid(fingers_of(reference))),
-                    None, None))
+                    CENTROID_DISTANCE, "max"))
     sense_ends = set().union(*(chain.ends for chain in sense))
     reference_ends = set().union(*(chain.ends for chain in reference))
     cmfb_tail = single(sense_ends & reference_ends, "the cmfb tail")
@@ -417,7 +417,7 @@ def ota1_matching(layout, cell):
     sense_diode = between(found, control, "VSS", (control,))
     reference_diode = between(found, cmref, "VSS", (cmref,))
     figures.append(("centroid.diode", distance(centroid(fingers_of(sense_diode)),
-                                               centroid(fingers_of(reference_diode))), None, None))
+                                               centroid(fingers_of(reference_diode))), CENTROID_DISTANCE, "max"))
     return figures
 
 

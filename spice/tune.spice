@@ -91,6 +91,7 @@ xs4 TRIM4 d4 VG VDD VSS dacswitch
 
 * summing level: rhigh divider at 5/14 of vdd
 * fourteen equal 600-square segments, so only their ratio sets va, and 11.4 MOhm draws 0.29 uA at 3.3 V
+* 600 squares a segment rather than 200 save 0.5 uA of supply current
 xra1 VDD ra1 VSS rhigh w=0.5u l=300u
 xra2 ra1 ra2 VSS rhigh w=0.5u l=300u
 xra3 ra2 ra3 VSS rhigh w=0.5u l=300u

@@ -16,6 +16,13 @@ def shares(text):
     return {group: 100 * power / total ** 2 for group, power in split(devices).items()}
 
 
+def four_equal(*devices):
+    """A listing of four devices of 1 uV each under the filter's body, 2 uV in all."""
+    lines = ["inoise_total = 2.0e-06"]
+    lines += [f"inoise_total_n.xdut.xbody.{device}.nsg13_hv_nmos = 1.0e-06" for device in devices]
+    return "\n".join(lines)
+
+
 def run_cli(name):
     return subprocess.run([sys.executable, "benches/noise_split.py", str(CASES / name)],
                           cwd=ROOT, capture_output=True, text=True)
@@ -46,27 +53,13 @@ class KnownAnswer(unittest.TestCase):
         self.assertEqual(shares(self.text)["replica"], 0.0)
 
     def test_series_sink_devices_and_long_stacks(self):
-        text = "\n".join([
-            "inoise_total = 2.0e-06",
-            "inoise_total_n.xdut.xbody.xcore.xk1p1.xm1.nsg13_hv_nmos = 1.0e-06",
-            "inoise_total_n.xdut.xbody.xcore.xk1p1.xm2.nsg13_hv_nmos = 1.0e-06",
-            "inoise_total_n.xdut.xbody.xcore.xk1p1.xr1.nsg13_hv_nmos = 1.0e-06",
-            "inoise_total_n.xdut.xbody.xcore.xk1p1.xr12.nsg13_hv_nmos = 1.0e-06",
-        ])
-        result = shares(text)
+        result = shares(four_equal("xcore.xk1p1.xm1", "xcore.xk1p1.xm2", "xcore.xk1p1.xr1", "xcore.xk1p1.xr12"))
         self.assertAlmostEqual(result["sink_devices"], 50.0, places=6)
         self.assertAlmostEqual(result["sink_degeneration"], 50.0, places=6)
         self.assertEqual(result["other"], 0.0)
 
     def test_extracted_ota1_is_not_its_schematic(self):
-        text = "\n".join([
-            "inoise_total = 2.0e-06",
-            "inoise_total_n.xdut.xbody.xota1.x12.nsg13_hv_pmos = 1.0e-06",
-            "inoise_total_n.xdut.xbody.xota1.x130.nsg13_hv_nmos = 1.0e-06",
-            "inoise_total_n.xdut.xbody.xota1.xmp1.nsg13_hv_pmos = 1.0e-06",
-            "inoise_total_n.xdut.xbody.xota1.xmn3a.nsg13_hv_nmos = 1.0e-06",
-        ])
-        result = shares(text)
+        result = shares(four_equal("xota1.x12", "xota1.x130", "xota1.xmp1", "xota1.xmn3a"))
         self.assertAlmostEqual(result["ota1_extracted"], 50.0, places=6)
         self.assertAlmostEqual(result["ota1_pair"], 25.0, places=6)
         self.assertAlmostEqual(result["ota1_rest"], 25.0, places=6)

@@ -319,12 +319,14 @@ class Matching(RulesCase):
         self.assertAlmostEqual(figures["centroid.load"], math.hypot(12, 12), places=3)
         self.assertAlmostEqual(figures["centroid.cmfb"], 4.0, places=3)
         self.assertAlmostEqual(figures["centroid.diode"], 4.0, places=3)
-        self.assertEqual(self.violations(), {"centroid.input"})
+        self.assertEqual(self.violations(), {"centroid.input", "centroid.load", "centroid.cmfb", "centroid.diode"})
 
-    def test_interleaved_input_pair_passes(self):
+    def test_interleaved_input_pair_meets_its_bound(self):
+        # the case's loads, cmfb pair and diodes stay apart, so only they are flagged
         code, figures = self.run_case(ota1_case(inp=((0, 0), (12, 0)), inn=((4, 0), (8, 0))), cell="ota1")
-        self.assertEqual(code, 0, self.errors)
+        self.assertEqual(code, 1)
         self.assertAlmostEqual(figures["centroid.input"], 0.0, places=3)
+        self.assertEqual(self.violations(), {"centroid.load", "centroid.cmfb", "centroid.diode"})
 
     def test_series_chain_is_one_device(self):
         # the p diode as two half-length fingers in series about the single finger's centre
